@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------
+# Makefile  Build every leaf, primitive view and test cell; sign off
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+DESIGN  ?= designs/allpass.toml
+BUILD   := build
+VENV    := .venv
+PY      := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+VENV_DONE       := $(VENV)/.installed
+LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
+LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
+
+.PHONY: all venv cells test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+venv: $(VENV_DONE)
+
+$(VENV_DONE): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# leaf and cell rules follow the design file
+$(BUILD)/design.mk: $(DESIGN) $(LIBRARY_SOURCES) $(LEAF_SOURCES) | $(VENV_DONE)
+	$(PY) -m sercaplayout.cli makefile $(DESIGN) --out $@
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(BUILD)/design.mk
+endif
+
+cells: $(CELLS)
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest: cells
+	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
+	echo "==== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: cells | pytest
+	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \
+	echo "==== stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

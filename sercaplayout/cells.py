@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------
+# cells.py  Test cells that prove each primitive alone
+# ----------------------------------------------------------------------
+
+from sercaplayout import leaves as leafmod
+from sercaplayout.layout import Canvas, grow
+from sercaplayout.primitives import guard_ring as ring_mod
+from sercaplayout.primitives.mos_row import VIA_PAD, Device, draw_bus, place_row
+from sercaplayout.primitives.transmission_gate import RING_MARGIN, TgateParams, transmission_gate
+from sercaplayout.spice import Subckt
+
+KINDS = ("transmission_gate", "mos_in_ring")
+
+
+class CellError(ValueError):
+    """A test cell description that cannot be built."""
+
+
+# ----------------------------------------------------------------------
+# Transmission gate inside a ptap ring and an ntap ring
+# ----------------------------------------------------------------------
+
+def tgate_cell(name, params, leaves):
+    top = Canvas(name)
+    tgate, tgate_spice, regions = transmission_gate(f"{name}_tg", params, leaves)
+    top.place(tgate, 0, 0)
+    top.export(tgate.pins, 0, 0)
+
+    ptap = ring_mod.guard_ring(f"{name}_ptap", "ptap", grow(regions["nmos"], RING_MARGIN), "VSS")
+    ntap = ring_mod.guard_ring(f"{name}_ntap", "ntap", grow(regions["pmos"], RING_MARGIN), "VDD")
+    for ring in (ptap, ntap):
+        top.place(ring, 0, 0, prefix="")
+        top.export(ring.pins, 0, 0)
+    for pin in top.pins:
+        if pin.name in ("VDD", "VSS"):
+            pin.role = "supply"
+
+    spice = Subckt(name, ["A", "B", "phi", "phi_b", "VDD", "VSS"])
+    spice.instance("1", tgate_spice, ["A", "B", "phi", "phi_b", "VDD", "VSS"])
+    return top, spice
+
+
+# ----------------------------------------------------------------------
+# One MOS leaf inside its own ring
+# ----------------------------------------------------------------------
+
+def mos_cell(name, leaf, leaves):
+    if leaf.device not in ("nmos", "pmos"):
+        raise CellError(f"{name}: mos_in_ring takes nmos or pmos, not {leaf.device}")
+    top = Canvas(name)
+    strips = ["S" if i % 2 == 0 else "D" for i in range(leaf.param("ng") + 1)]
+    row = place_row(top, leaves, [Device("1", leaf, "G", strips)], 0.0, 0.0, "below", "S", "D")
+    for net in ("S", "D"):
+        box = draw_bus(top, row.buses[net], x_from=row.region[0] - 0.30, x_to=row.region[2] + 0.30)
+        top.pin(net, "Metal2", box, "signal")
+    stub_x, stub_y = row.stubs["1"]
+    gate = top.rect("Metal1", stub_x - VIA_PAD / 2, stub_y - 0.40, stub_x + VIA_PAD / 2, stub_y)
+    top.pin("G", "Metal1", gate, "signal")
+
+    region = grow((row.region[0], gate[1], row.region[2], row.region[3]), RING_MARGIN)
+    kind, bulk = ("ptap", "VSS") if leaf.device == "nmos" else ("ntap", "VDD")
+    ring = ring_mod.guard_ring(f"{name}_{kind}", kind, region, bulk)
+    top.place(ring, 0, 0, prefix="")
+    top.export(ring.pins, 0, 0)
+    for pin in top.pins:
+        if pin.name == bulk:
+            pin.role = "supply"
+
+    spice = Subckt(name, ["D", "G", "S", bulk])
+    spice.mos("1", leaf, "D", "G", "S", bulk)
+    return top, spice
+
+
+# ----------------------------------------------------------------------
+# Design file entries
+# ----------------------------------------------------------------------
+
+def tgate_params(entry):
+    keys = {"nmos_w", "pmos_w", "l", "nmos_ng", "pmos_ng", "dummies"}
+    unknown = set(entry) - keys
+    if unknown:
+        raise CellError(f"unknown transmission gate keys: {', '.join(sorted(unknown))}")
+    return TgateParams(**entry)
+
+
+def needed_leaves(entry, design):
+    kind = entry.get("kind")
+    if kind == "transmission_gate":
+        return tgate_params(design.get("transmission_gate", {})).all_leaves()
+    if kind == "mos_in_ring":
+        return [leafmod.mos(entry["device"], entry["w"], entry["l"], entry.get("ng", 1))]
+    raise CellError(f"test cell {entry.get('name')}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")
+
+
+def build(entry, design, leaves):
+    kind = entry.get("kind")
+    name = entry["name"]
+    if kind == "transmission_gate":
+        return tgate_cell(name, tgate_params(design.get("transmission_gate", {})), leaves)
+    if kind == "mos_in_ring":
+        return mos_cell(name, needed_leaves(entry, design)[0], leaves)
+    raise CellError(f"test cell {name}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")

@@ -1,0 +1,54 @@
+# sercaplayout
+
+sercaplayout is a Python library of switched-capacitor layout primitives
+for the IHP SG13G2 130 nm BiCMOS process, used in its 1.2 V CMOS devices.
+Every layout is regenerated from a design parameter file
+(`designs/allpass.toml`), so a change of capacitor ratio, unit size or
+device size costs minutes instead of a redraw. The library is proved on
+a fully differential, structurally all-pass, first-order
+switched-capacitor section, taken from its coefficients to extracted
+sign-off.
+
+Leaf devices are drawn by the kit's own PCells (KLayout in batch). Every
+shape above them is placed and wired with gdstk. Each primitive gives a
+GDS cell, a SPICE subcircuit and a pin list with pin roles.
+
+## 1. Commands
+
+Two commands do all set-up and work:
+
+| command | what it does |
+|---|---|
+| `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, and builds the GDS, SPICE and pin views of every test cell of the default design under `build/` |
+| `make test` | builds as `make` does, runs the tests (pytest), runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
+
+Both work with `make -j`. `make clean` removes `build/`.
+
+## 2. Tools needed on the machine
+
+| tool | use |
+|---|---|
+| Python 3.11 with venv and pip | the library; PyPI gives gdstk, numpy, scipy, klayout and pytest |
+| KLayout (`klayout` on PATH) | draws the kit's PCell leaves, and runs the kit's DRC deck under `signoff` |
+| Magic and netgen | extraction and LVS under `signoff` |
+| ngspice | benches under `signoff` |
+| the IHP SG13G2 kit under `PDK_ROOT` | `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCells and Magic tech file |
+| `signoff` | the project's sign-off command |
+
+`signoff` is the project's sign-off. A design counts as signed off only
+when the last line of `signoff run signoff/allpass.toml` reads
+`SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason; the design is then not signed off.
+
+## 3. Layout of the repository
+
+| path | content |
+|---|---|
+| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `cells.py`, `cli.py` |
+| `designs/` | design parameter files |
+| `signoff/` | sign-off configuration, the locked specification copy, the pending list |
+| `tests/` | pytest tests, with `cases/` (inputs made here), `fixtures/` (inputs taken from elsewhere) and `faults/` (planted test bugs) |
+| `doc/` | design review table and reports |
+
+The locked specification `signoff/allpass.limits.toml` is a committed
+copy of the project's lock. `signoff run` compares it with the lock.
