@@ -83,10 +83,17 @@ def tgate_params(entry):
     return TgateParams(**entry)
 
 
+def entry_tgate_params(entry, design):
+    """The design's switch, with any sizes that the test cell overrides."""
+    values = dict(design.get("transmission_gate", {}))
+    values.update({k: v for k, v in entry.items() if k not in ("name", "kind")})
+    return tgate_params(values)
+
+
 def needed_leaves(entry, design):
     kind = entry.get("kind")
     if kind == "transmission_gate":
-        return tgate_params(design.get("transmission_gate", {})).all_leaves()
+        return entry_tgate_params(entry, design).all_leaves()
     if kind == "mos_in_ring":
         return [leafmod.mos(entry["device"], entry["w"], entry["l"], entry.get("ng", 1))]
     raise CellError(f"test cell {entry.get('name')}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")
@@ -96,7 +103,7 @@ def build(entry, design, leaves):
     kind = entry.get("kind")
     name = entry["name"]
     if kind == "transmission_gate":
-        return tgate_cell(name, tgate_params(design.get("transmission_gate", {})), leaves)
+        return tgate_cell(name, entry_tgate_params(entry, design), leaves)
     if kind == "mos_in_ring":
         return mos_cell(name, needed_leaves(entry, design)[0], leaves)
     raise CellError(f"test cell {name}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")

@@ -1,0 +1,196 @@
+================================
+sercaplayout design review table
+================================
+
+1. Introduction
+===============
+
+sercaplayout proves its layout primitives on a fully differential,
+first-order all-pass switched-capacitor section with its own folded-cascode
+OTA (the architecture plan, section 4). The plan was reviewed before design
+work began. The first review raised findings R1 to R14, each with a
+severity, a failing case, a fix now in the plan and the test or run that
+must cover it. A second review of the plan raised three cases, S1 to S3. It
+worked by reading only, and nothing was simulated for it.
+
+This table names each finding by its number, together with the test or run
+that covers it, or the step of the plan that will add that test or run.
+Steps are those of the architecture plan, section 9 (Order of work),
+numbered 1 to 8. Section numbers in the fix column also refer to the
+architecture plan.
+
+The project stands at step 1. The kit's nmos and pmos PCells are drawn as
+leaves by KLayout in batch, and cmim and rppd leaves can also be drawn. Two
+primitives exist. The guard_ring primitive draws closed ptap and ntap
+rings. The transmission_gate primitive places nmos and pmos in parallel,
+with half-size dummies on both terminals driven by the opposite phase. The
+test cells tgate_dummies, tgate_plain, tgate_long, nmos_ring and pmos_ring
+pass the kit's DRC and the LVS by Magic and netgen under
+``signoff run signoff/allpass.toml``. CI
+(``.ci/run``) prints the time of each stage. There is no OTA, capacitor
+array, section, bench, coefficient step or layout rule yet. Each of them
+stands in the project's pending list with the step that builds it, which is
+why nearly every covering test or run below is still to come.
+
+2. Findings of the first review
+===============================
+
+The findings of the first review are listed below in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 20 15
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covering test or run
+     - Status
+   * - R1
+     - high
+     - A plain folded cascode reaches only 46 to 50 dB with the kit's nmos (gm/gds 17 to 33). At a gain of 300 the pole falls to about 0.6395 and coefficient_error lies well above the specification's limit of 1.0.
+     - Cascodes regulated by single-transistor boosters, with a gain window of 58 to 70 dB at every corner and output level (sections 3 and 4.3).
+     - OTA ac bench at tt, ff and ss with the output at 0.45, 0.6 and 0.75 V.
+     - Not covered yet. Step 4 adds it.
+   * - R2
+     - high
+     - The ratio 9/14 lies on the upper edge of the coefficient window (0.641517 to 0.642857), and every femtofarad of upward coupling raises k by 1.2e-4. The capacitor ratio row, judged at 1 %, cannot resolve a shift of 0.05 %.
+     - The measured k is the phase-fitted all-pass k, printed with the pole and zero fitted apart. The finite-gain shift is aimed at the middle of the window. Net differential upward coupling is kept below 1 fF by symmetric routing, and capratio computes k_effective from the extracted coupling matrix (section 3).
+     - Unit test of k_effective with a synthetic 1 fF coupling. coefficient_error on the schematic at three corners. Response bench on the extracted netlist at three corners, with pole and zero.
+     - Not covered yet. Step 2 adds the k_effective test, step 6 the schematic runs and step 7 the extracted runs.
+   * - R3
+     - high
+     - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
+     - The CMFB capacitors sit in an array of their own with their own unit, whose side the patch halves. The fault is tried on the schematic first and is listed as a miss if it escapes. The reset is never weakened (sections 4.2, 4.5 and 7.4).
+     - Startup bench at three corners with the CMFB capacitors at full, half and quarter size.
+     - Not covered yet. Step 4 adds it.
+   * - R4
+     - high
+     - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.
+     - Every top-plate net carries a label and the top_plate role. The rule checks all of its wiring shapes and excludes only a switch's own gate over its channel (section 6.4).
+     - A test case with a phase wire across a top-plate lead outside the array, which must fail the rule.
+     - Not covered yet. Step 7 adds it with the clock crossing rule.
+   * - R5
+     - high
+     - In power-down an ungated start-up branch draws tens of microamperes into the clamps. Long nmos devices below gates pulled to their off rails still leak 22 nA/um at ff and 85 C, which gives 0.7 to 0.9 uA in all.
+     - PD gates the start-up branch. A series switch cuts every branch from VDD to ground, and the cut branches use short nmos (sections 2 and 4.4).
+     - pd bench on the schematic at three corners, at 27 C and 85 C, with the current of each device listed.
+     - Not covered yet. Step 4 adds it.
+   * - R6
+     - high
+     - Sign-off on two cores was estimated at 73 to 115 CPU-minutes, or 42 to 63 minutes with the build, against the specification's 60 minutes.
+     - A budget of 80 CPU-minutes split by item, a maximum time step in every deck, a short Monte Carlo record and noise sources without nanosecond steps (section 8).
+     - Stage times printed by CI, and a timed whole sign-off of the section.
+     - Covered in part. ``.ci/run`` prints the time of each stage now. The timed whole sign-off of the section comes from step 6 on.
+   * - R7
+     - medium
+     - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.
+     - The row is judged per side at VCMO and stated so in the datasheet. Signal switches gated by PD keep the state, and a differential start-up figure is taken with 0.2 V held through power-down (sections 4.4 and 7.2).
+     - Startup bench with the 0.2 V differential case, and a hand check of the decay.
+     - Bench not built yet. Steps 4 and 6 add it. The hand check gives 11.5 periods here (section 4).
+   * - R8
+     - medium
+     - Noise injected at VCMI or VCMO is common mode and cancels. Noise injected at the input passes the all-pass unchanged, so the bench would measure its own stimulus.
+     - Noise sources at each sampling switch in the bench's own copy of the extracted netlist, sized from .noise of each phase (section 7.2).
+     - Noise bench against the hand figure. A run without the switch sources must drop near zero.
+     - Not covered yet. Step 8 adds it.
+   * - R9
+     - medium
+     - The noise budget counted switch kT/C alone (103 uV). With the OTA term it is 139 to 181 uV at a 218 fF unit, against the specification's stretch limit of 150 uV.
+     - The full formula is used. Lu is swept over 12, 13 and 14 um, and noise and area are shown against Lu (section 5).
+     - .noise of each frozen phase for the hand figure, and the Lu sweep in the datasheet.
+     - Not covered yet. Step 4 adds the sweep on the schematic and step 8 the noise bench and datasheet.
+   * - R10
+     - medium
+     - Side-by-side arrays with the OTA below them give a bounding box of 56,400 um2. A 15 um pitch leaves 3.66 um between TopMetal1 plates, less than one bus needs (4.92 um).
+     - One 10 by 10 main array, a small CMFB array and a box floorplan with a 90 um strip. The pitch leaves room for a TopMetal1 bus, or the buses move to TopMetal2 (sections 4.2, 5 and 6.3).
+     - Area from a rectangle floorplan, and the area row.
+     - Not covered yet. Step 2 adds the floorplan area and step 7 the area row.
+   * - R11
+     - medium
+     - Doubling only the tail mirror gives 140 uA and passes the supply current row. Doubling the nmos sink mirror is undone by the CMFB.
+     - The bias_mirror_double patch doubles the common pmos master mirror that feeds every pmos source (sections 4.4 and 7.4).
+     - The fault run, and a recorded schematic run of the tail-only variant.
+     - Not covered yet. Step 4 adds both.
+   * - R12
+     - medium
+     - trnoise with an NT of 0.5, 1 or 2 ns aborts with "timestep too small" at the first 1 ns phase edge, and a voided run fails the check.
+     - NT is kept away from the phase edges, or one value is drawn per half period (section 7.2).
+     - Noise bench completing at three corners.
+     - Not covered yet. Step 8 adds it.
+   * - R13
+     - medium
+     - During the two-period CMFB reset the common-mode loop is open and the outputs drift towards a rail.
+     - The outputs are held at VCMO during the reset (section 4.5).
+     - Startup bench reading both outputs every half period from release.
+     - Not covered yet. Steps 4 and 6 add it. Case S1 bears on this fix.
+   * - R14
+     - low
+     - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.
+     - Numbers and wording corrected (sections 2 and 4.3).
+     - capratio hand check with 1.5 fF/um2 and 0.04 fF/um.
+     - Numbers corrected in the plan. The capratio hand check comes in step 2.
+
+3. Cases of the second review
+=============================
+
+The three cases of the second review are listed below. None of them is
+built yet, and each stands in the pending list as
+sercaplayout:case:startup_input, sercaplayout:case:bias_restart and
+sercaplayout:case:flicker_noise. The plan does not yet carry a fix for any
+of them. The rule column states what the future bench must hold. Where a
+case suggests a fix, that fix is one way to meet the rule. The numbers of
+each case were checked here only by hand arithmetic (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 28 25 15
+
+   * - No.
+     - Failing case
+     - Rule for the future bench
+     - Hand check
+     - Status
+   * - S1
+     - The state kept for a 0.2 V differential input through power-down is thrown away, because the reset of R13 holds both outputs at VCMO until two periods after release. Each side then starts 0.1 V away from its steady value and decays by k per period. The start-up row at zero input does not see this slower case.
+     - settle_us is the worse of two starts, one at zero input and one with a 0.2 V differential input changed during power-down. The reset must not discard the kept state in a way that costs start-up time. One way is to tie each output to its own input during the reset instead of to VCMO.
+     - 0.1 V decaying by 0.643 per period falls below 5 mV after 6.8 periods, so about 7 periods. With the two reset periods before them this gives about 9 periods, or 9 us at the 1 us period, as the case states.
+     - Not built yet. Steps 4 and 6 add it to the startup bench.
+   * - S2
+     - A bias that never restarts after release can still pass settle_us, because the start-up row judges only whether the outputs stay within 1 % of their steady values.
+     - The startup bench must show the section working after release. Five microseconds after release the input is stepped by 0.2 V, and the next samples must follow the charge equation, with a first output change of -k times the step.
+     - The first output change is -0.129 V for a 0.2 V step. The next sample lies 0.011 V below the level before the step.
+     - Not built yet. Steps 4 and 6 add it to the startup bench.
+   * - S3
+     - OTA flicker noise is slow, so the same value reaches the section in both phases and sees a gain of 6.4 at dc. White sources drawn apart in each half period see only 2.3, so they understate the flicker part about threefold. With 20 uV of flicker noise at the OTA input and 130 uV from everything else, the bench would report 138 uV and pass the specification's stretch limit of 150 uV, while the output noise is about 182 uV.
+     - OTA flicker noise must not be injected as white noise. Its input-referred spectrum is weighted by the section's noise transfer (6.4 at dc) from a stated lower frequency and added in power to output_uvrms.
+     - 32/5 = 6.4 and 2.30 come out, a ratio of 2.78. With the case's 20 uV of flicker noise at the OTA input and 130 uV from everything else, the white sources give the square root of 130^2 + (2.30 x 20)^2, or 138 uV, and the true figure is the square root of 130^2 + (6.4 x 20)^2, or 182 uV.
+     - Not built yet. Step 8 adds it to the noise bench.
+
+4. Hand arithmetic
+==================
+
+The numbers below were worked by hand in a scratch Python session from the
+charge equation of the architecture plan, section 4.1, with m = 14, n = 9
+and k = 9/14 = 0.642857. No circuit was simulated. In sampled form the
+equation reads y[n] = k y[n-1] + x[n-1] - k x[n].
+
+Start-up decay (R7 and S1). A 0.2 V step from a zero state gives
+y[n] - 0.2 V = -(1 + k) 0.2 V k^n, which falls below 1 % of the final value
+after 11.5 periods. The first review states 11.6. A residue of 0.1 V per
+side falls below 5 mV after ln(0.05)/ln(k) = 6.8 periods. Added to the
+two periods of the CMFB reset, start-up with a held 0.2 V input takes
+about 9 periods (9 us), against the specification's 5 us.
+
+Input step after release (S2). A step of 0.2 V at x[n] changes y[n] by
+-0.643 x 0.2 V = -0.129 V. The following samples lie 0.011 V below and
+0.064 V above the level before the step, and they approach 0.2 V above it.
+
+OTA noise transfer (S3). A slow OTA input error v sits on the summing node
+in both phases. In phi1 the hold capacitor places it on the output that Cn
+samples, and in phi2 it adds (m + n) v to the summing node charge. Then
+(m - n) y = (m + 2n) v at dc, a gain of 32/5 = 6.4. With independent draws
+a in phi1 and b in phi2, y[n] = k y[n-1] + (n/m) a + ((m + n)/m) b, and the
+rms gain is the square root of ((9/14)^2 + (23/14)^2)/(1 - k^2), which is
+2.30.
