@@ -90,12 +90,24 @@ def entry_tgate_params(entry, design):
     return tgate_params(values)
 
 
+MOS_CELL_KEYS = {"name", "kind", "device", "w", "l", "ng"}
+
+
+def mos_cell_leaf(entry):
+    unknown = set(entry) - MOS_CELL_KEYS
+    missing = {"device", "w", "l"} - set(entry)
+    if unknown or missing:
+        raise CellError(f"test cell {entry.get('name')}: mos_in_ring takes {', '.join(sorted(MOS_CELL_KEYS))}; "
+                        f"unknown {sorted(unknown)}, missing {sorted(missing)}")
+    return leafmod.mos(entry["device"], entry["w"], entry["l"], entry.get("ng", 1))
+
+
 def needed_leaves(entry, design):
     kind = entry.get("kind")
     if kind == "transmission_gate":
         return entry_tgate_params(entry, design).all_leaves()
     if kind == "mos_in_ring":
-        return [leafmod.mos(entry["device"], entry["w"], entry["l"], entry.get("ng", 1))]
+        return [mos_cell_leaf(entry)]
     raise CellError(f"test cell {entry.get('name')}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")
 
 

@@ -93,18 +93,32 @@ def boxes_overlap(a, b):
 # Command lines
 # ----------------------------------------------------------------------
 
-def run_module(module, *args, env=None, unset=()):
-    """Run `python -m module args` from the checkout, with changes to the environment."""
+def _environment(env, unset):
     environment = dict(os.environ)
     environment.update(env or {})
     for key in unset:
         environment.pop(key, None)
-    return subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    return environment
+
+
+def start_module(module, *args, env=None, unset=()):
+    """Start `python -m module args` from the checkout, with changes to the environment."""
+    return subprocess.Popen([sys.executable, "-m", module, *map(str, args)], cwd=ROOT,
+                            env=_environment(env, unset), stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+
+
+def finish(processes, timeout=120):
+    """Wait for started runs, keyed as given; they run side by side to keep the tests fast."""
+    results = {}
+    for key, process in processes.items():
+        stdout, stderr = process.communicate(timeout=timeout)
+        results[key] = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+    return results
 
 
 def assert_refused(result, *words):
-    """A non-zero exit whose message starts with error: and names each word."""
+    """A non-zero exit with an error: message that names each word."""
     assert result.returncode != 0, f"exit 0 where a refusal was expected:\n{result.stdout}{result.stderr}"
     assert "Traceback" not in result.stderr, f"a crash, not a message:\n{result.stderr}"
     assert "error:" in result.stderr, f"no error message:\n{result.stderr}"

@@ -39,6 +39,7 @@ def check(kind, inner, width):
 def _contacts(canvas, start, stop, fixed, horizontal):
     """A row of contacts along one side, centred between start and stop."""
     pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
+    fixed = snap(fixed)                     # an odd ring width puts the centre line off grid
     span = (stop - start) - 2 * CORNER_CLEAR
     count = max(1, math.floor((span - RULES["Cnt.a"]) / pitch) + 1)
     first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
