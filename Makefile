@@ -13,7 +13,7 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: all venv cells test pytest signoff pending clean
+.PHONY: all venv cells test pytest klvs signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -39,11 +39,16 @@ cells: $(CELLS)
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest klvs signoff pending
 
 pytest: cells
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "==== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# second LVS with the kit's KLayout deck, on every test cell
+klvs: cells | pytest
+	@start=$$(date +%s); status=0; $(PY) -m sercaplayout.klvs $(CELL_NAMES) --build $(BUILD) || status=$$?; \
+	echo "==== stage klvs: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: cells | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

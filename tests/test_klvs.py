@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# test_klvs.py  Verdicts of the second LVS with the kit's deck
+# ----------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sercaplayout import klvs
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "klvs"
+BUILD = ROOT / "build"
+CELL  = "nmos_ring"
+
+
+def texts(case):
+    return klvs.read_run(CASES / case, CELL)
+
+
+MATCH_LOG,    MATCH_REPORT    = texts("match")
+MISMATCH_LOG, MISMATCH_REPORT = texts("mismatch")
+
+
+# ----------------------------------------------------------------------
+# Saved reports
+# ----------------------------------------------------------------------
+
+def test_match():
+    verdict = klvs.decide(CELL, 0, MATCH_LOG, MATCH_REPORT)
+    assert verdict.match
+    assert verdict.line() == "klvs nmos_ring: match"
+
+
+def test_mismatch():
+    verdict = klvs.decide(CELL, 0, MISMATCH_LOG, MISMATCH_REPORT)
+    assert not verdict.match
+    assert verdict.line().startswith("klvs nmos_ring: FAIL ERROR : Netlists don't match")
+    assert "Net S is not matching any net from reference netlist" in verdict.reason
+
+
+def test_truncated_log():
+    log, _ = texts("garbled")
+    verdict = klvs.decide(CELL, 0, log, MATCH_REPORT)
+    assert not verdict.match
+    assert "incomplete" in verdict.reason
+
+
+def test_truncated_report():
+    _, report = texts("garbled")
+    verdict = klvs.decide(CELL, 0, MATCH_LOG, report)
+    assert not verdict.match
+    assert "truncated" in verdict.reason
+
+
+@pytest.mark.parametrize("report", ["", "Z(X(nmos_ring NMOS_RING 1))", "#%lvsdb-klayout\n", "#%lvsdb-klayout\nZ(X(nmos_ring NMOS_RING))"])
+def test_unreadable_report(report):
+    assert not klvs.decide(CELL, 0, MATCH_LOG, report).match
+
+
+def test_missing_report():
+    log, report = texts("missing")
+    assert report is None
+    verdict = klvs.decide(CELL, 0, log, report)
+    assert not verdict.match
+    assert "no report database" in verdict.reason
+
+
+def test_missing_log():
+    verdict = klvs.decide(CELL, 0, None, MATCH_REPORT)
+    assert not verdict.match
+    assert "no log" in verdict.reason
+
+
+# ----------------------------------------------------------------------
+# Sources that disagree, in both orders
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("log, report", [(MATCH_LOG, MISMATCH_REPORT), (MISMATCH_LOG, MATCH_REPORT)])
+def test_log_and_report_disagree(log, report):
+    assert not klvs.decide(CELL, 0, log, report).match
+
+
+@pytest.mark.parametrize("log", [MATCH_LOG + MISMATCH_LOG, MISMATCH_LOG + MATCH_LOG])
+def test_log_with_both_verdicts(log):
+    verdict = klvs.decide(CELL, 0, log, MATCH_REPORT)
+    assert not verdict.match
+    assert "both" in verdict.reason
+
+
+def test_log_with_two_matches():
+    assert not klvs.decide(CELL, 0, MATCH_LOG + MATCH_LOG, MATCH_REPORT).match
+
+
+@pytest.mark.parametrize("old, new", [("N(4 1 1)", "N(4 1 W)"), ("D(1 1 1)", "D(1 () 1)"),
+                                      ("NMOS_RING 1", "NMOS_RING W"), ("NMOS_RING 1", "() 1")])
+def test_report_with_one_flaw(old, new):
+    report = MATCH_REPORT.replace(old, new)
+    assert report != MATCH_REPORT
+    assert not klvs.decide(CELL, 0, MATCH_LOG, report).match
+
+
+def test_report_of_another_cell():
+    report = MATCH_REPORT.replace("X(nmos_ring", "X(pmos_ring")
+    verdict = klvs.decide(CELL, 0, MATCH_LOG, report)
+    assert not verdict.match
+    assert "no layout cell nmos_ring" in verdict.reason
+
+
+def test_nonzero_exit():
+    output = "ERROR   | Klayout is not found. Please make sure klayout is installed.\n"
+    verdict = klvs.decide(CELL, 1, MATCH_LOG, MATCH_REPORT, output)
+    assert not verdict.match
+    assert "exited with 1" in verdict.reason
+    assert "Klayout is not found" in verdict.reason
+
+
+# ----------------------------------------------------------------------
+# Netlist conversion
+# ----------------------------------------------------------------------
+
+SPICE = """* pair
+.subckt pair_half D G S B
+XM1 D G S B sg13_lv_nmos w=2u
++ l=0.13u ng=2 m=1
+.ends pair_half
+.subckt pair A B G VSS
+X1 A G B VSS pair_half
+.ends pair
+"""
+
+
+def test_cdl_devices_and_calls():
+    lines = klvs.cdl_text(SPICE, "pair").splitlines()
+    assert "MM1 D G S B sg13_lv_nmos w=2u l=0.13u ng=2 m=1" in lines
+    assert "X1 A G B VSS pair_half" in lines
+    assert not any(line.startswith("XM") for line in lines)
+
+
+def test_cdl_unknown_model():
+    with pytest.raises(klvs.KlvsError, match="nokit_nmos"):
+        klvs.cdl_text(SPICE.replace("sg13_lv_nmos", "nokit_nmos"), "pair")
+
+
+def test_cdl_missing_top():
+    with pytest.raises(klvs.KlvsError, match="no .subckt other"):
+        klvs.cdl_text(SPICE, "other")
+
+
+# ----------------------------------------------------------------------
+# The kit's deck on a built cell
+# ----------------------------------------------------------------------
+
+def test_deck_on_built_cell(tmp_path):
+    layout = BUILD / "gds" / f"{CELL}.gds"
+    spice = BUILD / "spice" / f"{CELL}.spice"
+    if not (layout.is_file() and spice.is_file()):
+        pytest.fail(f"{layout} or {spice} is missing; run make in {ROOT} first")
+
+    # Copies keep this run apart from make klvs in build/klvs
+    for path, folder in ((layout, "gds"), (spice, "spice")):
+        (tmp_path / folder).mkdir()
+        shutil.copy(path, tmp_path / folder)
+
+    verdict = klvs.run(CELL, tmp_path)
+    assert verdict.match, verdict.line()
+    assert (tmp_path / "klvs" / CELL / f"{CELL}.lvsdb").is_file()

@@ -20,7 +20,7 @@ Two commands do all set-up and work:
 | command | what it does |
 |---|---|
 | `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, and builds the GDS, SPICE and pin views of every test cell of the default design under `build/` |
-| `make test` | builds as `make` does, runs the tests (pytest), runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
+| `make test` | builds as `make` does, runs the tests (pytest), runs the kit's KLayout LVS on every test cell as a second LVS, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
 Both work with `make -j`. `make clean` removes `build/`.
 
