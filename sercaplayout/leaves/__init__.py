@@ -201,8 +201,11 @@ def build(leaf, out_path, klayout=None):
                "-rd", f"device={leaf.device}", "-rd", f"cell={leaf.name}", "-rd", f"out={partial}"]
     for key, value in pcell_values(leaf).items():
         command += ["-rd", f"{key}={value}"]
-    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
-    env.setdefault("HOME", tempfile.gettempdir())
+    # The kit's PCell library writes preprocessed modules as fixed names in
+    # the temporary folder, so parallel KLayout runs each get their own.
+    scratch = tempfile.mkdtemp(prefix=f"leaf_{leaf.name}_")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=scratch)
+    env.setdefault("HOME", scratch)
     try:
         result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
         if result.returncode != 0 or "LEAF OK" not in result.stdout:
@@ -211,6 +214,7 @@ def build(leaf, out_path, klayout=None):
     finally:
         if os.path.exists(partial):
             os.unlink(partial)
+        shutil.rmtree(scratch, ignore_errors=True)
     return out_path
 
 
