@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,13 @@ CELL  = "nmos_ring"
 
 
 def texts(case):
-    return klvs.read_run(CASES / case, CELL)
+    """A saved case staged as a run folder: the deck's log, its report, or None."""
+    # The log is kept as deck_log.txt because the repository ignores *.log files.
+    with tempfile.TemporaryDirectory() as run_dir:
+        for saved, staged in (("deck_log.txt", f"{CELL}.log"), ("report.lvsdb", f"{CELL}.lvsdb")):
+            if (CASES / case / saved).is_file():
+                shutil.copy(CASES / case / saved, Path(run_dir) / staged)
+        return klvs.read_run(run_dir, CELL)
 
 
 MATCH_LOG,    MATCH_REPORT    = texts("match")
