@@ -13,7 +13,7 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: all venv cells test pytest klvs signoff pending clean
+.PHONY: all venv cells test pytest klvs characterise tables signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -39,7 +39,7 @@ cells: $(CELLS)
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: pytest klvs signoff pending
+test: pytest klvs characterise signoff pending
 
 pytest: cells
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
@@ -49,6 +49,20 @@ pytest: cells
 klvs: cells | pytest
 	@start=$$(date +%s); status=0; $(PY) -m sercaplayout.klvs $(CELL_NAMES) --build $(BUILD) || status=$$?; \
 	echo "==== stage klvs: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# switch on-resistance over corners, schematic against extracted
+TGATE_CELLS := tgate_dummies tgate_plain tgate_long
+
+characterise: cells | pytest
+	@start=$$(date +%s); status=0; \
+	$(SIGNOFF) extract signoff/allpass.toml $(TGATE_CELLS) || status=$$?; \
+	for cell in $(TGATE_CELLS); do $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) || status=1; done; \
+	echo "==== stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# tables for doc/, rewritten only on request
+tables: characterise
+	for cell in $(TGATE_CELLS); do $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) \
+	    --table doc/generated/$${cell}_ron.rst || exit 1; done
 
 signoff: cells | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

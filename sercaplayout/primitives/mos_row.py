@@ -11,8 +11,9 @@ HALF_CONT  = RULES["Cnt.a"] / 2
 BAR_POLY   = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]          # poly bar height around one contact row
 BAR_METAL  = RULES["Cnt.a"] + 2 * RULES["M1.c1"]
 VIA_PAD    = RULES["V1.a"] + 2 * RULES["V1.c1"]
-BUS_OFFSET = 0.25                                         # bus centre from the row centre
-MIN_FINGER = 2 * BUS_OFFSET + VIA_PAD                     # room for two Metal2 buses over a finger
+MIN_OFFSET = 0.25                                         # bus centre from the row centre, at least
+MAX_OFFSET = 1.00
+MIN_FINGER = 2 * MIN_OFFSET + VIA_PAD                     # room for two Metal2 buses over a finger
 DEVICE_GAP = 0.60                                         # Activ to Activ inside a row
 PSD_END    = 0.30                                         # pSD past a pmos finger end, as the PCell draws it
 
@@ -65,7 +66,11 @@ def place_row(canvas, leaves, devices, x0, y_centre, gate_side, lower_net, upper
     if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
         raise RowError(f"a row holds nmos or pmos devices only, one kind at a time; got {sorted(kinds)}")
     result = RowResult()
-    bus_y = {lower_net: snap(y_centre - BUS_OFFSET), upper_net: snap(y_centre + BUS_OFFSET)}
+
+    # buses as far apart as the narrowest finger allows, to cut their coupling
+    narrowest = min(device.leaf.finger_w for device in devices)
+    offset = min(MAX_OFFSET, max(MIN_OFFSET, snap(narrowest / 2 - VIA_PAD / 2 - 0.0025)))
+    bus_y = {lower_net: snap(y_centre - offset), upper_net: snap(y_centre + offset)}
     vias = {lower_net: [], upper_net: []}
     regions = []
     activs = []

@@ -16,7 +16,7 @@ PORTS = ["A", "B", "phi", "phi_b", "VDD", "VSS"]
 RING_MARGIN = 0.40     # device shapes to the ring's inner edge
 LINE_WIDTH  = 0.30     # Metal2 clock lines and vertical connections
 LINE_PITCH  = 0.55
-ROUTE_PITCH = 0.60
+ROUTE_PITCH = 1.20     # clock trunk to terminal vertical; wider than the rules ask, to cut coupling
 
 
 @dataclass(frozen=True)
