@@ -100,7 +100,7 @@ swept from 0.05 V to 1.15 V. ``make characterise`` runs it at tt, ff and
 ss on the schematic netlist and on the netlist extracted by
 ``signoff extract``, and fails if the two views differ by more than 2 %.
 The tables below were written by ``make tables`` on 2026-12-20 from the
-layouts of commit 6afaa33 with the bus and trunk spacing of this page.
+layouts of commit 73eab83.
 
 .. include:: generated/tgate_dummies_ron.rst
 
