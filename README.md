@@ -22,7 +22,11 @@ Two commands do all set-up and work:
 | `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, and builds the GDS, SPICE and pin views of every test cell of the default design under `build/` |
 | `make test` | builds as `make` does, runs the tests (pytest), runs the kit's KLayout LVS on every test cell as a second LVS, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
-Both work with `make -j`. `make clean` removes `build/`.
+Both work with `make -j`. `make clean` removes `build/`. Within
+`make test`, `make characterise` measures the on-resistance of every
+transmission gate test cell at tt, ff and ss, on the schematic and on
+the extracted netlist. `make tables` rewrites the generated tables in
+`doc/generated/` from such a run.
 
 ## 2. Tools needed on the machine
 
