@@ -130,7 +130,7 @@ The findings of the first review are listed below in the project's words.
      - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.
      - Numbers and wording corrected (sections 2 and 4.3).
      - capratio hand check with 1.5 fF/um2 and 0.04 fF/um.
-     - Numbers corrected in the plan. The weak point at mid-rail is covered now: ``make characterise`` finds the largest on-resistance of every switch test cell at 0.6 V at tt, ff and ss. The capratio hand check comes in step 2.
+     - Numbers corrected in the plan. The weak point near mid-rail is covered now: ``make characterise`` finds the largest on-resistance of every switch test cell between 0.60 V and 0.71 V at tt, ff and ss. The capratio hand check comes in step 2.
 
 3. Cases of the second review
 =============================

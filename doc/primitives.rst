@@ -108,7 +108,8 @@ layouts of commit 73eab83.
 
 .. include:: generated/tgate_long_ron.rst
 
-The switch is weakest at mid-rail at every corner. The single-finger
+Every switch is weakest near mid-rail, with its largest on-resistance
+between 0.60 V and 0.71 V at every corner. The single-finger
 switch (tgate_plain) gives 2.35 kOhm at tt and 5.24 kOhm at ss, within
 3 % of the 2.3 kOhm and 5.2 kOhm that the architecture plan lists for
 the same devices (section 2, kit facts), and a test holds it within 10 %
