@@ -104,10 +104,9 @@ def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
     lines = []
     for row, devices, side, key in [(n_row, n_devices, -1, "nmos"), (p_row, p_devices, +1, "pmos")]:
         edge = min(y for _, y in row.stubs.values()) if side < 0 else max(y for _, y in row.stubs.values())
-        line_y = {}
-        order = [devices[len(devices) // 2].gate] + [d.gate for d in devices if d.gate != devices[len(devices) // 2].gate]
-        for rank, net in enumerate(dict.fromkeys(order)):
-            line_y[net] = snap(edge + side * (LINE_WIDTH + rank * LINE_PITCH))
+        main_gate = devices[len(devices) // 2].gate
+        nets = dict.fromkeys([main_gate] + [d.gate for d in devices])
+        line_y = {net: snap(edge + side * (LINE_WIDTH + rank * LINE_PITCH)) for rank, net in enumerate(nets)}
         for net, y in line_y.items():
             xs = []
             for device in devices:
