@@ -173,3 +173,21 @@ def test_deck_on_built_cell(tmp_path):
     verdict = klvs.run(CELL, tmp_path)
     assert verdict.match, verdict.line()
     assert (tmp_path / "klvs" / CELL / f"{CELL}.lvsdb").is_file()
+
+
+def test_deck_sees_dummy_on_wrong_phase(tmp_path):
+    # The schematic puts the nmos dummy on A on phi, the layout on phi_b
+    cell = "tgate_dummies"
+    layout = BUILD / "gds" / f"{cell}.gds"
+    spice = BUILD / "spice" / f"{cell}.spice"
+    if not (layout.is_file() and spice.is_file()):
+        pytest.fail(f"{layout} or {spice} is missing; run make in {ROOT} first")
+    text = spice.read_text()
+    assert text.count("XMdna A phi_b A VSS") == 1
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "spice").mkdir()
+    shutil.copy(layout, tmp_path / "gds")
+    (tmp_path / "spice" / f"{cell}.spice").write_text(text.replace("XMdna A phi_b A VSS", "XMdna A phi A VSS"))
+
+    verdict = klvs.run(cell, tmp_path)
+    assert not verdict.match, verdict.line()
