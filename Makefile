@@ -50,19 +50,19 @@ klvs: cells | pytest
 	@start=$$(date +%s); status=0; $(PY) -m sercaplayout.klvs $(CELL_NAMES) --build $(BUILD) || status=$$?; \
 	echo "==== stage klvs: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# switch on-resistance over corners, schematic against extracted
-TGATE_CELLS := tgate_dummies tgate_plain tgate_long
-
+# switch on-resistance over corners, schematic against extracted; TABLES=1
+# also rewrites the generated tables in doc/
 characterise: cells | pytest
 	@start=$$(date +%s); status=0; \
 	$(SIGNOFF) extract signoff/allpass.toml $(TGATE_CELLS) || status=$$?; \
-	for cell in $(TGATE_CELLS); do $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) || status=1; done; \
+	for cell in $(TGATE_CELLS); do \
+	    $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) \
+	        $(if $(TABLES),--table doc/generated/$${cell}_ron.rst) || status=1; \
+	done; \
 	echo "==== stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# tables for doc/, rewritten only on request
-tables: characterise
-	for cell in $(TGATE_CELLS); do $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) \
-	    --table doc/generated/$${cell}_ron.rst || exit 1; done
+tables:
+	$(MAKE) characterise TABLES=1
 
 signoff: cells | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

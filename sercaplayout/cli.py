@@ -41,6 +41,8 @@ def cmd_makefile(args):
     lines.append("LEAVES := " + " ".join(f"$(BUILD)/leaves/{n}.gds" for n in sorted(all_leaves)))
     lines.append("CELLS := " + " ".join(cell_targets))
     lines.append("CELL_NAMES := " + " ".join(entry["name"] for entry in entries))
+    lines.append("TGATE_CELLS := " + " ".join(entry["name"] for entry in entries
+                                            if entry.get("kind") == "transmission_gate"))
     text = "\n".join(lines) + "\n"
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -207,7 +207,10 @@ def build(leaf, out_path, klayout=None):
     env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=scratch)
     env.setdefault("HOME", scratch)
     try:
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+        try:
+            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"error: KLayout did not finish {leaf.name} within 300 s") from None
         if result.returncode != 0 or "LEAF OK" not in result.stdout:
             raise SystemExit(f"error: KLayout failed on {leaf.name}:\n{result.stdout}{result.stderr}")
         os.replace(partial, out_path)
