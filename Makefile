@@ -13,10 +13,10 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: all venv cells test pytest klvs characterise tables signoff pending clean
+.PHONY: all venv cells floorplan coefficients test pytest klvs characterise tables signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells floorplan coefficients
 
 venv: $(VENV_DONE)
 
@@ -35,13 +35,22 @@ endif
 
 cells: $(CELLS)
 
+# section rectangle against the main unit side, from arrays built in memory
+floorplan: $(FLOORPLAN)
+
+# elliptic lowpass, its all-pass branches and the section's ratio n/m
+coefficients: $(BUILD)/coefficients.json
+
+$(BUILD)/coefficients.json: sercaplayout/coefficients.py tests/fixtures/printed_coefficients.toml | $(VENV_DONE)
+	$(PY) -m sercaplayout.coefficients --json $@
+
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
 test: pytest klvs characterise signoff pending
 
-pytest: cells
+pytest: cells floorplan coefficients
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "==== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -63,6 +72,8 @@ characterise: cells | pytest
 
 tables:
 	$(MAKE) characterise TABLES=1
+	rm -f $(FLOORPLAN)
+	$(MAKE) floorplan TABLES=1
 
 signoff: cells | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

@@ -4,12 +4,13 @@
 
 from sercaplayout import leaves as leafmod
 from sercaplayout.layout import Canvas, grow
+from sercaplayout.primitives import capacitor_array as array_mod
 from sercaplayout.primitives import guard_ring as ring_mod
 from sercaplayout.primitives.mos_row import VIA_PAD, Device, draw_bus, place_row
 from sercaplayout.primitives.transmission_gate import RING_MARGIN, TgateParams, transmission_gate
 from sercaplayout.spice import Subckt
 
-KINDS = ("transmission_gate", "mos_in_ring")
+KINDS = ("transmission_gate", "mos_in_ring", "capacitor_arrays")
 
 
 class CellError(ValueError):
@@ -72,6 +73,76 @@ def mos_cell(name, leaf, leaves):
 
 
 # ----------------------------------------------------------------------
+# Capacitor arrays, stacked from the top down
+# ----------------------------------------------------------------------
+
+ARRAY_GAP = 6.0     # between stacked arrays, past the dummy tie below the upper one
+
+
+def arrays_cell(name, params_list, leaves):
+    top = Canvas(name)
+    ports = []
+    spice = None
+    y = 0.0
+    children = []
+    for params in params_list:
+        canvas, subckt, record = array_mod.capacitor_array(params, leaves)
+        children.append((canvas, subckt, record))
+    width = max(canvas.bbox()[2] - canvas.bbox()[0] for canvas, _, _ in children)
+    left = min(canvas.bbox()[0] for canvas, _, _ in children)
+    spice = Subckt(name, [port for _, subckt, _ in children for port in subckt.ports])
+    for index, (canvas, subckt, record) in enumerate(children):
+        x0, y0, x1, y1 = canvas.bbox()
+        x = left + (width - (x1 - x0)) / 2 - x0
+        y = y - y1 if index == 0 else y - ARRAY_GAP - y1
+        top.place(canvas, x, y)
+        top.export(canvas.pins, x, y)
+        top.arrays.append(record)
+        spice.instance(str(index + 1), subckt, subckt.ports)
+        y = y + y0
+    return top, spice
+
+
+ARRAY_KEYS = {"unit_side", "rows", "columns", "ring", "groups", "section"}
+
+
+def array_params(design, array_name, unit_side=None):
+    """Parameters of one [capacitor_array.NAME] table, with an optional other unit side."""
+    tables = design.get("capacitor_array", {})
+    if array_name not in tables:
+        raise CellError(f"no [capacitor_array.{array_name}] in the design; arrays there: "
+                        f"{', '.join(sorted(tables)) or 'none'}")
+    table = tables[array_name]
+    unknown = set(table) - ARRAY_KEYS
+    missing = {"unit_side", "rows", "columns", "groups"} - set(table)
+    if unknown or missing:
+        raise CellError(f"[capacitor_array.{array_name}] takes {', '.join(sorted(ARRAY_KEYS))}; "
+                        f"unknown {sorted(unknown)}, missing {sorted(missing)}")
+    if not isinstance(table["groups"], dict):
+        raise CellError(f"[capacitor_array.{array_name}] groups must be a table of units per side")
+    side = table["unit_side"] if unit_side is None else unit_side
+    if isinstance(side, bool) or not isinstance(side, (int, float)):
+        raise CellError(f"[capacitor_array.{array_name}] unit_side must be a number of um")
+    params = array_mod.ArrayParams(
+        name=array_name, unit_side=float(side), rows=table["rows"], columns=table["columns"],
+        groups=tuple(table["groups"].items()), ring=table.get("ring", 1),
+        section=tuple(table.get("section", {}).items()))
+    try:
+        return array_mod.check(params)
+    except array_mod.ArrayError as error:
+        raise CellError(str(error)) from None
+
+
+def entry_array_params(entry, design):
+    unknown = set(entry) - {"name", "kind", "arrays"}
+    names = entry.get("arrays")
+    if unknown or not isinstance(names, list) or not names:
+        raise CellError(f"test cell {entry.get('name')}: capacitor_arrays takes name, kind and a list "
+                        f"'arrays' of [capacitor_array] names")
+    return [array_params(design, array_name) for array_name in names]
+
+
+# ----------------------------------------------------------------------
 # Design file entries
 # ----------------------------------------------------------------------
 
@@ -108,6 +179,8 @@ def needed_leaves(entry, design):
         return entry_tgate_params(entry, design).all_leaves()
     if kind == "mos_in_ring":
         return [mos_cell_leaf(entry)]
+    if kind == "capacitor_arrays":
+        return list(dict.fromkeys(params.leaf() for params in entry_array_params(entry, design)))
     raise CellError(f"test cell {entry.get('name')}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")
 
 
@@ -118,4 +191,9 @@ def build(entry, design, leaves):
         return tgate_cell(name, entry_tgate_params(entry, design), leaves)
     if kind == "mos_in_ring":
         return mos_cell(name, needed_leaves(entry, design)[0], leaves)
+    if kind == "capacitor_arrays":
+        try:
+            return arrays_cell(name, entry_array_params(entry, design), leaves)
+        except array_mod.ArrayError as error:
+            raise CellError(str(error)) from None
     raise CellError(f"test cell {name}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")

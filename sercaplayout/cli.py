@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sercaplayout import cells, design as designmod, leaves as leafmod, pins
+from sercaplayout import cells, design as designmod, floorplan as floorplanmod, leaves as leafmod, pins
 from sercaplayout.layout import LeafLibrary
 
 GENERATOR = "sercaplayout.cli"
@@ -34,12 +34,22 @@ def cmd_makefile(args):
         lines.append(f"$(BUILD)/spice/{name}.spice $(BUILD)/pins/{name}.json: {gds}")
         lines.append("")
         cell_targets.append(gds)
+    floorplan_leaves = floorplanmod.needed_leaves(design) if "floorplan" in design else []
+    if floorplan_leaves:
+        deps = " ".join(f"$(BUILD)/leaves/{leaf.name}.gds" for leaf in floorplan_leaves)
+        lines.append(f"$(BUILD)/floorplan.json: {deps} {args.design} $(LIBRARY_SOURCES) | $(VENV_DONE)")
+        lines.append(f"\t$(PY) -m sercaplayout.floorplan {args.design} --build $(BUILD) --json $@ "
+                     "$(if $(TABLES),--table doc/generated/floorplan.rst)")
+        lines.append("")
+        for leaf in floorplan_leaves:
+            all_leaves[leaf.name] = leaf
     for name in sorted(all_leaves):
         lines.append(f"$(BUILD)/leaves/{name}.gds: $(LEAF_SOURCES) | $(VENV_DONE)")
         lines.append(f"\t$(PY) -m sercaplayout.leaves {name} $@")
         lines.append("")
     lines.append("LEAVES := " + " ".join(f"$(BUILD)/leaves/{n}.gds" for n in sorted(all_leaves)))
     lines.append("CELLS := " + " ".join(cell_targets))
+    lines.append("FLOORPLAN := " + ("$(BUILD)/floorplan.json" if floorplan_leaves else ""))
     lines.append("CELL_NAMES := " + " ".join(entry["name"] for entry in entries))
     lines.append("TGATE_CELLS := " + " ".join(entry["name"] for entry in entries
                                             if entry.get("kind") == "transmission_gate"))
@@ -92,7 +102,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (designmod.DesignError, cells.CellError, leafmod.LeafError, FileNotFoundError, ValueError) as error:
+    except (designmod.DesignError, cells.CellError, leafmod.LeafError, floorplanmod.FloorplanError,
+            FileNotFoundError, ValueError) as error:
         raise SystemExit(f"error: {error}")
 
 

@@ -31,6 +31,7 @@ CDL_PREFIX = {
     "sg13_lv_pmos": "M",
     "sg13_hv_nmos": "M",
     "sg13_hv_pmos": "M",
+    "cap_cmim":     "C",
 }
 
 # lvsdb pair kinds and status words, long and short form
@@ -98,6 +99,10 @@ def cdl_text(spice_text, top):
         model = positional[-1]
         if model.lower() in subcircuits:
             out.append(line)
+        elif model.lower() in CDL_PREFIX and len(positional) == 4 and positional[1] == positional[2]:
+            # The deck's extractor never sees a two-terminal device shorted on
+            # itself (an array's dummy units), so the schematic drops it too.
+            out.append(f"* {words[0]} dropped: both terminals on {positional[1]}")
         elif model.lower() in CDL_PREFIX:
             out.append(" ".join([CDL_PREFIX[model.lower()] + words[0][1:]] + words[1:]))
         else:

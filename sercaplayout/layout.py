@@ -56,6 +56,7 @@ class Canvas:
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.rings = []
+        self.arrays = []
         self.children = {}
 
     @property

@@ -16,6 +16,7 @@ def write(canvas, path, generator):
         "generator": generator,
         "pins": [pin.as_dict() for pin in canvas.pins],
         "rings": [ring.as_dict() for ring in canvas.rings],
+        "arrays": canvas.arrays,
     }
     path.write_text(json.dumps(data, indent=1) + "\n")
     return path
@@ -30,7 +31,7 @@ def read(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not valid JSON ({error})") from None
-    for key in ("cell", "pins", "rings"):
+    for key in ("cell", "pins", "rings", "arrays"):
         if key not in data:
             raise ValueError(f"{path}: missing '{key}'")
     for pin in data["pins"]:

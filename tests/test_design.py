@@ -54,9 +54,9 @@ def entry_of(file):
 
 def test_unknown_kind_refused():
     design, entry = entry_of("unknown_kind.toml")
-    with pytest.raises(cells.CellError, match="capacitor_array"):
+    with pytest.raises(cells.CellError, match="resistor_ladder"):
         cells.needed_leaves(entry, design)
-    with pytest.raises(cells.CellError, match="capacitor_array"):
+    with pytest.raises(cells.CellError, match="resistor_ladder"):
         cells.build(entry, design, leaves=None)
 
 

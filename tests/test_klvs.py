@@ -145,6 +145,23 @@ def test_cdl_devices_and_calls():
     assert not any(line.startswith("XM") for line in lines)
 
 
+CAPS = """* caps
+.subckt caps T B DUM
+XC1 T B cap_cmim w=12u l=12u m=1
+XC2 DUM DUM cap_cmim w=12u l=12u m=1
+XC3 T DUM cap_cmim w=12u l=12u m=1
+.ends caps
+"""
+
+
+def test_cdl_capacitors():
+    lines = klvs.cdl_text(CAPS, "caps").splitlines()
+    assert "CC1 T B cap_cmim w=12u l=12u m=1" in lines
+    assert "CC3 T DUM cap_cmim w=12u l=12u m=1" in lines
+    assert "* XC2 dropped: both terminals on DUM" in lines
+    assert not any(line.startswith("XC") for line in lines)
+
+
 def test_cdl_unknown_model():
     with pytest.raises(klvs.KlvsError, match="nokit_nmos"):
         klvs.cdl_text(SPICE.replace("sg13_lv_nmos", "nokit_nmos"), "pair")

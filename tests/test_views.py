@@ -131,7 +131,7 @@ def test_read_garbled_pin_list(tmp_path):
 def test_read_unknown_role(tmp_path):
     path = tmp_path / "role.json"
     pin = {"name": "A", "layer": "Metal2", "box": [0, 0, 1, 1], "role": "bias"}
-    path.write_text(json.dumps({"cell": "x", "pins": [pin], "rings": []}))
+    path.write_text(json.dumps({"cell": "x", "pins": [pin], "rings": [], "arrays": []}))
     with pytest.raises(ValueError, match="unknown role bias"):
         pins.read(path)
 
@@ -139,7 +139,7 @@ def test_read_unknown_role(tmp_path):
 def test_read_malformed_box(tmp_path):
     path = tmp_path / "box.json"
     pin = {"name": "A", "layer": "Metal2", "box": [0, 0, 1], "role": "signal"}
-    path.write_text(json.dumps({"cell": "x", "pins": [pin], "rings": []}))
+    path.write_text(json.dumps({"cell": "x", "pins": [pin], "rings": [], "arrays": []}))
     with pytest.raises(ValueError, match="malformed pin"):
         pins.read(path)
 

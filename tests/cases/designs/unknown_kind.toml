@@ -6,5 +6,5 @@ kit  = "ihp-sg13g2"
 name = "unknown_kind"
 
 [[test_cell]]
-name = "cap_array"
-kind = "capacitor_array"
+name = "ladder"
+kind = "resistor_ladder"

@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------
+# not_a_number.toml  Printed coefficients with a text value
+# ----------------------------------------------------------------------
+
+a            = "0.3578"
+alpha1_upper = 0.5221
+alpha2_upper = 0.1165
+alpha1_lower = 0.6456
+alpha2_lower = 0.3960
