@@ -74,6 +74,7 @@ tables:
 	$(MAKE) characterise TABLES=1
 	rm -f $(FLOORPLAN)
 	$(MAKE) floorplan TABLES=1
+	$(PY) -m sercaplayout.cli placement $(DESIGN) main cmfb --out doc/generated/array_placement.rst
 
 signoff: cells | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

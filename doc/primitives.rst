@@ -1,15 +1,16 @@
-=======================================
-Switch and guard ring primitives
-=======================================
+==============================================
+Switch, guard ring and capacitor array primitives
+==============================================
 
 1. Description
 ==============
 
-This page describes the first two layout primitives of sercaplayout, the
-transmission gate and the guard ring, and the test cells that prove them.
+This page describes three layout primitives of sercaplayout, the
+transmission gate, the guard ring and the capacitor array, and the test
+cells that prove them.
 Both are Python functions that return a gdstk cell, a SPICE subcircuit and
-a pin list. The MOS devices are leaves drawn by the kit's nmos and pmos
-PCells (KLayout in batch). Gate contacts, buses, clock lines, rings and
+a pin list. The MOS devices and the unit capacitors are leaves drawn by the kit's nmos,
+pmos and cmim PCells (KLayout in batch). Gate contacts, buses, clock lines, rings and
 labels are drawn in gdstk.
 
 2. Transmission gate
@@ -171,7 +172,140 @@ The ring refuses a width under 0.30 um (one contact with its Activ
 enclosure) and an inner box under 0.60 um a side, below which pSD.b,
 pSD.l or Act.e would fail.
 
-4. Test cells
+4. Capacitor array
+==================
+
+4.1 Circuit
+-----------
+
+The capacitor array holds the capacitor groups of both sides of the fully
+differential section as cap_cmim units of one size. Each group is given
+as a whole number of units per side, and side n repeats the counts of
+side p. Every group has its own top-plate net and bottom-plate net on each
+side, named GROUP_SIDE_top and GROUP_SIDE_bot (for example cm_p_top and
+cm_p_bot). The top plate (TopMetal1 over MIM, PLUS of cap_cmim) is meant
+for the summing node or VCMI side, and the bottom plate (Metal5) for the
+driven signals. A ring of dummy units surrounds the groups, and both
+plates of every dummy are tied to one net, NAME_dummy.
+
+The subcircuit has the ports below, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - role
+     - layout
+   * - GROUP_p_top, GROUP_n_top
+     - top_plate
+     - TopMetal1 trunks, side p at the left of the array and side n at the right
+   * - GROUP_p_bot, GROUP_n_bot
+     - signal
+     - Metal3 trunks between the array and the TopMetal1 trunks
+   * - NAME_dummy
+     - supply
+     - TopMetal1 of the dummy tie below the lower left ring unit
+
+Each array is a table ``[capacitor_array.NAME]`` of the design file with
+the parameters below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - main
+     - cmfb
+     - meaning
+   * - unit_side
+     - 12.0 um
+     - 10.0 um
+     - side of the square cmim unit (MIM)
+   * - rows, columns
+     - 8, 8
+     - 4, 4
+     - sites inside the dummy ring
+   * - ring
+     - 1
+     - 1
+     - width of the dummy ring in sites
+   * - groups
+     - cm 14, cn 9, ch 9
+     - cc 4, cs 4
+     - units per side, in port order
+   * - section
+     - m cm, n cn, h ch
+     - none
+     - the groups that play Cm, Cn and Ch in the section's charge equation
+
+A 12 um unit is 217.92 fF at the typical corner (1.5 fF/um2 of area and
+0.04 fF/um of edge). The array refuses a group of zero, negative or
+fractional size, more units than the grid holds, an odd number of sites,
+a unit side that the cmim leaf check refuses, and a section role that
+names no group.
+
+4.2 Placement
+-------------
+
+Every pair of units of a group sits on two sites that mirror each other
+through the array centre, so a group with an even count has its centroid
+exactly at the centre. The odd unit of a group on side p and the odd unit
+of the same group on side n share one such pair of sites, as near the
+centre as possible. On a grid with an even number of rows and columns no
+site lies at the centre, so a group of odd count cannot have its
+centroid there. Its offset is half a pitch divided by its count in each
+axis (1/18 of a pitch for 9 units), which is the least possible, and the
+p and n groups together have their centroid at the centre. The pairs are
+then exchanged while that brings the spread of the groups about the
+centre closer together, as long as no row holds more groups than the
+unit has top-plate lines. The placement is fixed by the parameters and
+repeats on every build. Side n is therefore not a mirror image of side p.
+
+The placements of the default design are listed below. The file is
+written by ``make tables``.
+
+.. include:: generated/array_placement.rst
+
+4.3 Layout
+----------
+
+The site pitch is the unit side plus 2.0 um, which leaves 0.8 um between
+the Metal5 bottom plates (Mn.f asks 0.6 um for wide metal) and 2.66 um
+between the TopMetal1 plates. No bus runs between the units. The top
+plates of a row are joined by TopMetal2 lines over the row, one line for
+each group present in the row, with a TopVia2 onto the plate of every
+unit of that group. A 12 um unit holds three such lines (2 um wide on a
+4 um pitch, each via 0.5 um inside the plate), and a 10 um unit two. The
+bottom plates are joined by Metal4 lines under the row, one for each
+group, with a two by two array of Via4 up to the plate of each unit.
+Each Metal4 line lies halfway between two TopMetal2 lines, so that a top
+line never lies straight above a bottom line where the two cross the gap
+between two plates.
+
+The lines of side p end at trunks on the left of the array and those of
+side n at trunks on the right. The Metal3 trunks of the bottom plates lie
+nearest the array, and the TopMetal1 trunks of the top plates lie beyond
+them, so that no top-plate trunk runs over a bottom-plate trunk. Each line
+reaches its own trunk through Via3 (bottom) or TopVia2 (top) and crosses
+the other trunks on another layer.
+
+The ring units are joined to their ring neighbours by TopMetal1 straps
+between their top plates and Metal5 straps between their bottom plates.
+Below the lower left ring unit, a TopMetal1 strap leaves the top plate
+and meets an extension of the bottom plate through two TopVia1, outside
+MIM, which ties the two plates of the ring together.
+
+4.4 Test cells and extraction
+-----------------------------
+
+The test cells main_array and cmfb_array hold one array each, and
+cap_arrays holds both as the section places them, the CMFB array 6 um
+below the main array. The three cells pass the kit's KLayout DRC and the
+LVS by Magic and netgen in ``signoff run``, and the kit's KLayout LVS
+(``make klvs``). For the kit's deck, a dummy unit whose two terminals lie
+on one net is left out of the schematic, because the deck's extractor
+does not report a device shorted on itself.
+
+5. Test cells
 =============
 
 Each test cell below is signed off by ``signoff run signoff/allpass.toml``
@@ -193,3 +327,9 @@ the kit's KLayout LVS deck (``make klvs``).
      - one nmos leaf (2 um, two fingers) in a ptap ring
    * - pmos_ring
      - one pmos leaf (4 um, two fingers) in an ntap ring
+   * - main_array
+     - the main array of the section (cm 14, cn 9, ch 9 per side, 12 um units, 8 by 8 in a dummy ring)
+   * - cmfb_array
+     - the CMFB array (cc 4, cs 4 per side, 10 um units, 4 by 4 in a dummy ring)
+   * - cap_arrays
+     - both arrays, the CMFB array below the main array; the capratio bench reads this cell

@@ -120,6 +120,8 @@ def array_params(design, array_name, unit_side=None):
                         f"unknown {sorted(unknown)}, missing {sorted(missing)}")
     if not isinstance(table["groups"], dict):
         raise CellError(f"[capacitor_array.{array_name}] groups must be a table of units per side")
+    if not isinstance(table.get("section", {}), dict):
+        raise CellError(f"[capacitor_array.{array_name}] section must be a table of roles m, n and h")
     side = table["unit_side"] if unit_side is None else unit_side
     if isinstance(side, bool) or not isinstance(side, (int, float)):
         raise CellError(f"[capacitor_array.{array_name}] unit_side must be a number of um")
@@ -139,7 +141,13 @@ def entry_array_params(entry, design):
     if unknown or not isinstance(names, list) or not names:
         raise CellError(f"test cell {entry.get('name')}: capacitor_arrays takes name, kind and a list "
                         f"'arrays' of [capacitor_array] names")
-    return [array_params(design, array_name) for array_name in names]
+    params_list = [array_params(design, array_name) for array_name in names]
+    ports = [port for params in params_list for port in params.ports()]
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise CellError(f"test cell {entry.get('name')}: the arrays {', '.join(names)} repeat the nets "
+                        f"{', '.join(repeated)}; every array in a cell needs its own name and group names")
+    return params_list
 
 
 # ----------------------------------------------------------------------

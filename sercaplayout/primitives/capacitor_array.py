@@ -8,10 +8,17 @@ from dataclasses import dataclass
 from sercaplayout import leaves as leafmod
 from sercaplayout.layout import Canvas
 from sercaplayout.spice import Subckt
-from sercaplayout.tech import snap
+from sercaplayout.tech import LAYERS, snap
 
 SIDES = ("p", "n")
 DUMMY = "dummy"
+
+# placement cost, by priority: routable rows, centroids, coupling balance, spread
+CROWDING_WEIGHT = 1e9
+OFFSET_WEIGHT   = 1e6
+BALANCE_WEIGHT  = 1e4
+
+EXHAUSTIVE_LIMIT = 20000   # distinct orders below which every order is tried
 
 # ----------------------------------------------------------------------
 # Geometry (um)
@@ -26,8 +33,8 @@ LINE_PITCH     = 4.00   # TM2.a plus TM2.b
 VIA2_SIZE      = 0.90   # TopVia2 (TV2.a)
 VIA2_ENCLOSURE = 0.50   # TopMetal1 and TopMetal2 around TopVia2 (TV2.c, TV2.d)
 PLATE_INSET    = 0.33   # the PCell's TopMetal1 plate inside MIM for a 12 um unit; checked per leaf
-BOTTOM_OFFSET  = 2.00   # Metal4 bottom-plate line halfway between two TopMetal2 lines
-BOTTOM_WIDTH   = 1.00
+BOTTOM_WIDTH   = 1.00   # Metal4 bottom-plate line under a column
+BOTTOM_PITCH   = 2.00
 
 VIA_SIZE       = 0.19   # Via3 and Via4 (Vn.a)
 VIA_SPACE      = 0.22   # Vn.b
@@ -37,7 +44,7 @@ TOP_TRUNK      = 2.00   # TopMetal1 trunk, wide enough for one TopVia2
 TOP_SPACE      = 1.64   # TM1.b
 BOTTOM_TRUNK   = 1.00   # Metal3 trunk
 BOTTOM_SPACE   = 1.00
-TRUNK_CLEAR    = 1.00   # ring's Metal5 edge to the first Metal3 trunk, and Metal3 to TopMetal1 trunks
+TRUNK_CLEAR    = 1.00   # ring's outer edge to the first trunk
 
 STRAP_WIDTH    = 2.00   # ring straps of TopMetal1 and Metal5
 TIE_WIDTH      = 3.00   # dummy tie of TopMetal1 over Metal5 below the corner unit
@@ -164,7 +171,52 @@ def _moments(sites, rows, columns):
     return found
 
 
-def _cost(sites, rows, columns, limit):
+# Bottom-plate signal of each section role in each phase: x, y or none.
+PHASE_SIGNALS = {"m": ("x", "y"), "n": ("y", "x"), "h": ("y", "y")}
+
+
+def coupling_shift(sites, params):
+    """Shift of the pole and zero of each side, in units of one neighbour coupling over a unit.
+
+    Each unit's top plate couples to the bottom plates of its four
+    neighbours. For the top plates that form a side's summing node in
+    phase 2 (m and n), every such coupling enters the charge equation as
+    the neighbour's bottom-plate signal in each phase, with the sign of
+    its side.
+    """
+    roles = {group: role for role, group in params.section}
+    if not {"m", "n"} <= set(roles.values()):
+        return {}
+    units = dict(params.groups)
+    m_units = units[dict(params.section)["m"]]
+    n_units = units[dict(params.section)["n"]]
+    k = n_units / m_units
+    shift = {}
+    for side in SIDES:
+        terms = {"Ay": 0.0, "Ax": 0.0, "Bx": 0.0, "By": 0.0}
+        for (r, c), member in sites.items():
+            if member == DUMMY:
+                continue
+            group, member_side = member.rsplit("_", 1)
+            if member_side != side or roles.get(group) not in ("m", "n"):
+                continue
+            for dr, dc in ((0, 1), (1, 0), (0, -1), (-1, 0)):
+                neighbour = sites.get((r + dr, c + dc), DUMMY)
+                if neighbour == DUMMY:
+                    continue
+                other, other_side = neighbour.rsplit("_", 1)
+                role = roles.get(other)
+                if role is None:
+                    continue
+                sign = 1 if other_side == side else -1
+                first, second = PHASE_SIGNALS[role]
+                terms["B" + first] += sign
+                terms["A" + second] += sign
+        shift[side] = ((terms["By"] - k * terms["Ay"]) / m_units, (terms["Ax"] - k * terms["Bx"]) / m_units)
+    return shift
+
+
+def _cost(sites, rows, columns, limit, params=None):
     per_row = {}
     for (r, _), member in sites.items():
         per_row.setdefault(r, set()).add(member)
@@ -173,7 +225,11 @@ def _cost(sites, rows, columns, limit):
     offset = sum((m[1] / m[0]) ** 2 + (m[2] / m[0]) ** 2 for m in moments.values())
     spread = [m[3] / m[0] for m in moments.values()]
     mean = sum(spread) / len(spread)
-    return crowding * 1e6 + offset * 1e2 + sum((s - mean) ** 2 for s in spread)
+    balance = 0.0
+    if params is not None and params.section:
+        balance = sum(pole ** 2 + zero ** 2 for pole, zero in coupling_shift(sites, params).values())
+    return (crowding * CROWDING_WEIGHT + offset * OFFSET_WEIGHT + BALANCE_WEIGHT * balance
+            + sum((s - mean) ** 2 for s in spread))
 
 
 def _sites(slots, items):
@@ -182,6 +238,74 @@ def _sites(slots, items):
         sites[a] = first
         sites[b] = second
     return sites
+
+
+def _starts(params):
+    """Starting orders: two orders of the slots times two orders of the groups.
+
+    Slots are filled from the outside in, so the odd pairs, which come
+    last, start nearest the centre. Filling row pair by row pair keeps a
+    group's pairs in few rows, which a crowded grid needs.
+    """
+    rows, columns = params.rows, params.columns
+
+    def radius(pair):
+        (r, c), _ = pair
+        return (r - (rows - 1) / 2) ** 2 + (c - (columns - 1) / 2) ** 2
+
+    def row_first(pair):
+        (r, c), _ = pair
+        return (-abs(r - (rows - 1) / 2), -abs(c - (columns - 1) / 2), r, c)
+
+    pairs = point_pairs(rows, columns)
+    slot_orders = [sorted(pairs, key=lambda pair: (-radius(pair), pair)), sorted(pairs, key=row_first)]
+    for groups in (list(params.groups), list(reversed(params.groups))):
+        items = []
+        for group, units in groups:
+            items += [(f"{group}_p", f"{group}_p")] * (units // 2) + [(f"{group}_n", f"{group}_n")] * (units // 2)
+        odd = [(f"{group}_p", f"{group}_n") for group, units in groups if units % 2]
+        items += [(DUMMY, DUMMY)] * (len(pairs) - len(items) - len(odd)) + odd
+        for slots in slot_orders:
+            yield slots, list(items)
+
+
+def _arrangements(items):
+    """Distinct orders of a list with repeated items."""
+    count = math.factorial(len(items))
+    for item in set(items):
+        count //= math.factorial(items.count(item))
+    return count
+
+
+def _orders(items):
+    """Every distinct order of the items, in a fixed sequence."""
+    if not items:
+        yield []
+        return
+    for item in sorted(set(items)):
+        rest = list(items)
+        rest.remove(item)
+        for tail in _orders(rest):
+            yield [item] + tail
+
+
+def _climb(slots, items, rows, columns, limit, params):
+    """Exchange pairs of items in place while the cost falls; return the last cost."""
+    best = _cost(_sites(slots, items), rows, columns, limit, params)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(len(items)):
+            for j in range(i + 1, len(items)):
+                if items[i] == items[j]:
+                    continue
+                items[i], items[j] = items[j], items[i]
+                cost = _cost(_sites(slots, items), rows, columns, limit, params)
+                if cost < best - 1e-9:
+                    best, improved = cost, True
+                else:
+                    items[i], items[j] = items[j], items[i]
+    return best
 
 
 def placement(params, limit=None):
@@ -197,30 +321,17 @@ def placement(params, limit=None):
     """
     rows, columns = params.rows, params.columns
     limit = top_line_count(params.unit_side) if limit is None else limit
-    items = []
-    for group, units in params.groups:
-        items += [(f"{group}_p", f"{group}_p")] * (units // 2) + [(f"{group}_n", f"{group}_n")] * (units // 2)
-    for group, units in params.groups:
-        if units % 2:
-            items.append((f"{group}_p", f"{group}_n"))
-    slots = point_pairs(rows, columns)
-    slots.sort(key=lambda pair: -((pair[0][0] - (rows - 1) / 2) ** 2 + (pair[0][1] - (columns - 1) / 2) ** 2))
-    items += [(DUMMY, DUMMY)] * (len(slots) - len(items))
-
-    best = _cost(_sites(slots, items), rows, columns, limit)
-    improved = True
-    while improved:
-        improved = False
-        for i in range(len(items)):
-            for j in range(i + 1, len(items)):
-                if items[i] == items[j]:
-                    continue
-                items[i], items[j] = items[j], items[i]
-                cost = _cost(_sites(slots, items), rows, columns, limit)
-                if cost < best - 1e-9:
-                    best, improved = cost, True
-                else:
-                    items[i], items[j] = items[j], items[i]
+    best = None
+    for slots, items in _starts(params):
+        if _arrangements(items) <= EXHAUSTIVE_LIMIT:
+            candidates = [(_cost(_sites(slots, order), rows, columns, limit, params), order)
+                          for order in _orders(items)]
+            cost, items = min(candidates, key=lambda candidate: candidate[0])
+        else:
+            cost = _climb(slots, items, rows, columns, limit, params)
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, slots, list(items))
+    _, slots, items = best
 
     sites = _sites(slots, items)
     crowded = {r: members for r, members in _row_members(sites).items() if len(members) > limit}
@@ -238,6 +349,15 @@ def _row_members(sites):
         if member not in per_row[r]:
             per_row[r].append(member)
     return per_row
+
+
+def _column_members(sites):
+    per_column = {}
+    for (r, c), member in sorted(sites.items(), key=lambda item: (item[0][1], item[0][0])):
+        per_column.setdefault(c, [])
+        if member not in per_column[c]:
+            per_column[c].append(member)
+    return per_column
 
 
 def centroids(sites, rows, columns):
@@ -268,9 +388,8 @@ def _via2(canvas, x, y):
     canvas.rect("TopVia2", x - half, y - half, x + half, y + half)
 
 
-def _plate_inset(leaf_cell, unit_side):
-    """TopMetal1 plate inset of the drawn leaf; a narrower plate would break the line slots."""
-    from sercaplayout.tech import LAYERS
+def _plate(leaf_cell, unit_side):
+    """TopMetal1 plate of the drawn leaf; a narrower plate would break the line slots."""
     number, kind = LAYERS["TopMetal1"]
     boxes = [p.bounding_box() for p in leaf_cell.polygons if p.layer == number and p.datatype == kind]
     if len(boxes) != 1:
@@ -280,6 +399,7 @@ def _plate_inset(leaf_cell, unit_side):
     if inset > PLATE_INSET + 1e-6:
         raise ArrayError(f"leaf {leaf_cell.name}: TopMetal1 plate lies {inset:.3f} um inside MIM, "
                          f"more than the {PLATE_INSET} um that the line slots assume")
+    return x0, y0, x1, y1
 
 
 def capacitor_array(params, leaves):
@@ -288,7 +408,7 @@ def capacitor_array(params, leaves):
     sites = placement(params)
     leaf = params.leaf()
     leaf_cell = leaves.cell(leaf)
-    _plate_inset(leaf_cell, params.unit_side)
+    plate = _plate(leaf_cell, params.unit_side)
 
     canvas = Canvas(f"capacitor_array_{params.name}")
     subckt = Subckt(canvas.name, params.ports())
@@ -296,7 +416,6 @@ def capacitor_array(params, leaves):
     total_rows, total_columns = params.rows + 2 * ring, params.columns + 2 * ring
     slots = top_line_count(unit)
     top_y = [unit / 2 + LINE_PITCH * (k - (slots - 1) / 2) for k in range(slots)]
-    bottom_y = [y + BOTTOM_OFFSET for y in top_y]
 
     def origin(i, j):
         return j * pitch, i * pitch
@@ -352,58 +471,81 @@ def capacitor_array(params, leaves):
         canvas.rect("TopVia1", x0, via_y, x0 + TOPVIA1_SIZE, via_y + TOPVIA1_SIZE)
     canvas.pin(params.dummy_net, "TopMetal1", (tie[0], tie[1], tie[2], -PLATE_OVERHANG), "supply")
 
-    # trunks: side p to the left, side n to the right, Metal3 bottoms nearest the array
-    left_edge = -PLATE_OVERHANG
-    right_edge = (total_columns - 1) * pitch + unit + PLATE_OVERHANG
-    trunk_x = {}
+    # top-plate trunks: side p to the left, side n to the right
+    left_edge = min(-PLATE_OVERHANG - TRUNK_CLEAR, plate[0] - TOP_SPACE)
+    right_edge = (total_columns - 1) * pitch + max(unit + PLATE_OVERHANG + TRUNK_CLEAR, plate[2] + TOP_SPACE)
+    top_x = {}
     for side, edge, sense in (("p", left_edge, -1), ("n", right_edge, +1)):
-        x = edge + sense * TRUNK_CLEAR
+        x = edge
         for group, _ in params.groups:
-            trunk_x[(group, side, "bottom")] = snap(x + sense * BOTTOM_TRUNK / 2)
-            x += sense * (BOTTOM_TRUNK + BOTTOM_SPACE)
-        x += sense * (TRUNK_CLEAR - BOTTOM_SPACE)
-        for group, _ in params.groups:
-            trunk_x[(group, side, "top")] = snap(x + sense * TOP_TRUNK / 2)
+            top_x[(group, side)] = snap(x + sense * TOP_TRUNK / 2)
             x += sense * (TOP_TRUNK + TOP_SPACE)
 
-    # row lines: one TopMetal2 line and one Metal4 line for each member of a row
+    # bottom-plate trunks: side p below the array, side n above it, so that
+    # no top-plate wire crosses a bottom-plate wire outside the units
+    lower_edge = -PLATE_OVERHANG - TIE_DEPTH
+    upper_edge = (total_rows - 1) * pitch + unit + PLATE_OVERHANG
+    bottom_y = {}
+    for side, edge, sense in (("p", lower_edge, -1), ("n", upper_edge, +1)):
+        y = edge + sense * TRUNK_CLEAR
+        for group, _ in params.groups:
+            bottom_y[(group, side)] = snap(y + sense * BOTTOM_TRUNK / 2)
+            y += sense * (BOTTOM_TRUNK + BOTTOM_SPACE)
+
     spans = {}
+
+    def extend(key, value):
+        low, high = spans.get(key, (value, value))
+        spans[key] = (min(low, value), max(high, value))
+
+    # TopMetal2 lines over each row, one for each member of the row
     for r, row_members in _row_members(sites).items():
         i = r + ring
         _, base = origin(i, 0)
         for k, member in enumerate(row_members):
-            ty, by = snap(base + top_y[k]), snap(base + bottom_y[k])
+            y = snap(base + top_y[k])
             xs = [centre(i, j + ring)[0] for j in range(params.columns) if sites[(r, j)] == member]
             if member == DUMMY:
-                end_top = end_bottom = centre(i, 0)[0]
-                _via2(canvas, end_top, ty)
-                _via_array(canvas, "Via4", end_bottom, by, "Metal4", "Metal5")
+                end = centre(i, 0)[0]
             else:
                 group, side = member.rsplit("_", 1)
-                end_top = trunk_x[(group, side, "top")]
-                end_bottom = trunk_x[(group, side, "bottom")]
-                _via2(canvas, end_top, ty)
-                _via_array(canvas, "Via3", end_bottom, by, "Metal3", "Metal4")
-                for key, y in (((group, side, "top"), ty), ((group, side, "bottom"), by)):
-                    low, high = spans.get(key, (y, y))
-                    spans[key] = (min(low, y), max(high, y))
-            for x in xs:
-                _via2(canvas, x, ty)
-                _via_array(canvas, "Via4", x, by, "Metal4", "Metal5")
+                end = top_x[(group, side)]
+                extend(("top", group, side), y)
+            for x in xs + [end]:
+                _via2(canvas, x, y)
             reach = LINE_WIDTH / 2
-            canvas.wire_h("TopMetal2", min(xs + [end_top]) - reach, max(xs + [end_top]) + reach, ty, LINE_WIDTH)
-            reach = BOTTOM_WIDTH / 2
-            canvas.wire_h("Metal4", min(xs + [end_bottom]) - reach, max(xs + [end_bottom]) + reach,
-                          by, BOTTOM_WIDTH)
+            canvas.wire_h("TopMetal2", min(xs + [end]) - reach, max(xs + [end]) + reach, y, LINE_WIDTH)
 
-    for (group, side, kind), x in trunk_x.items():
-        low, high = spans[(group, side, kind)]
-        top, bottom = params.nets(group, side)
-        if kind == "top":
-            box = canvas.wire_v("TopMetal1", x, low - TOP_TRUNK / 2, high + TOP_TRUNK / 2, TOP_TRUNK)
+    # Metal4 lines under each column, one for each member of the column
+    for c, column_members in _column_members(sites).items():
+        j = c + ring
+        x_centre, _ = centre(0, j)
+        for k, member in enumerate(column_members):
+            x = snap(x_centre + BOTTOM_PITCH * (k - (len(column_members) - 1) / 2))
+            ys = [centre(r + ring, j)[1] for r in range(params.rows) if sites[(r, c)] == member]
+            if member == DUMMY:
+                end = centre(0, j)[1]
+                _via_array(canvas, "Via4", x, end, "Metal4", "Metal5")
+            else:
+                group, side = member.rsplit("_", 1)
+                end = bottom_y[(group, side)]
+                _via_array(canvas, "Via3", x, end, "Metal3", "Metal4")
+                extend(("bottom", group, side), x)
+            for y in ys:
+                _via_array(canvas, "Via4", x, y, "Metal4", "Metal5")
+            reach = BOTTOM_WIDTH / 2
+            canvas.wire_v("Metal4", x, min(ys + [end]) - reach, max(ys + [end]) + reach, BOTTOM_WIDTH)
+
+    for group, _ in params.groups:
+        for side in SIDES:
+            top, bottom = params.nets(group, side)
+            low, high = spans[("top", group, side)]
+            box = canvas.wire_v("TopMetal1", top_x[(group, side)], low - TOP_TRUNK / 2, high + TOP_TRUNK / 2,
+                                TOP_TRUNK)
             canvas.pin(top, "TopMetal1", box, "top_plate")
-        else:
-            box = canvas.wire_v("Metal3", x, low - BOTTOM_TRUNK, high + BOTTOM_TRUNK, BOTTOM_TRUNK)
+            low, high = spans[("bottom", group, side)]
+            box = canvas.wire_h("Metal3", low - BOTTOM_TRUNK, high + BOTTOM_TRUNK, bottom_y[(group, side)],
+                                BOTTOM_TRUNK)
             canvas.pin(bottom, "Metal3", box, "signal")
 
     record = {

@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------
+# array_fraction.toml  A capacitor group of 9.5 units
+# ----------------------------------------------------------------------
+
+kit  = "ihp-sg13g2"
+name = "array_fraction"
+
+[capacitor_array.main]
+unit_side = 12.0
+rows      = 8
+columns   = 8
+groups    = {cm = 14, cn = 9.5, ch = 9}
+
+[[test_cell]]
+name   = "main_array"
+kind   = "capacitor_arrays"
+arrays = ["main"]
