@@ -19,18 +19,22 @@ Steps are those of the architecture plan, section 9 (Order of work),
 numbered 1 to 8. Section numbers in the fix column also refer to the
 architecture plan.
 
-The project stands at step 1. The kit's nmos and pmos PCells are drawn as
-leaves by KLayout in batch, and cmim and rppd leaves can also be drawn. Two
-primitives exist. The guard_ring primitive draws closed ptap and ntap
-rings. The transmission_gate primitive places nmos and pmos in parallel,
-with half-size dummies on both terminals driven by the opposite phase. The
-test cells tgate_dummies, tgate_plain, tgate_long, nmos_ring and pmos_ring
-pass the kit's DRC and the LVS by Magic and netgen under
-``signoff run signoff/allpass.toml``. CI
-(``.ci/run``) prints the time of each stage. There is no OTA, capacitor
-array, section, bench, coefficient step or layout rule yet. Each of them
-stands in the project's pending list with the step that builds it, which is
-why nearly every covering test or run below is still to come.
+The project stands at step 2. The kit's nmos, pmos and cmim PCells are
+drawn as leaves by KLayout in batch, and rppd leaves can also be drawn.
+Three primitives exist. The guard_ring primitive draws closed ptap and
+ntap rings. The transmission_gate primitive places nmos and pmos in
+parallel, with half-size dummies on both terminals driven by the opposite
+phase. The capacitor_array primitive places cap_cmim units of both sides
+in common centroid inside a dummy ring. The test cells tgate_dummies,
+tgate_plain, tgate_long, nmos_ring, pmos_ring, main_array, cmfb_array and
+cap_arrays pass the kit's DRC and the LVS by Magic and netgen under
+``signoff run signoff/allpass.toml``. The coefficient step
+(``sercaplayout.coefficients``) and the capratio bench exist, and the
+capacitor_ratio row is met on the extracted arrays. CI (``.ci/run``)
+prints the time of each stage. There is no OTA, section, layout rule or
+other bench yet. Each of them stands in the project's pending list with
+the step that builds it, which is why most covering tests or runs below
+are still to come.
 
 2. Findings of the first review
 ===============================
@@ -58,13 +62,13 @@ The findings of the first review are listed below in the project's words.
      - The ratio 9/14 lies on the upper edge of the coefficient window (0.641517 to 0.642857), and every femtofarad of upward coupling raises k by 1.2e-4. The capacitor ratio row, judged at 1 %, cannot resolve a shift of 0.05 %.
      - The measured k is the phase-fitted all-pass k, printed with the pole and zero fitted apart. The finite-gain shift is aimed at the middle of the window. Net differential upward coupling is kept below 1 fF by symmetric routing, and capratio computes k_effective from the extracted coupling matrix (section 3).
      - Unit test of k_effective with a synthetic 1 fF coupling. coefficient_error on the schematic at three corners. Response bench on the extracted netlist at three corners, with pole and zero.
-     - Not covered yet. Step 2 adds the k_effective test, step 6 the schematic runs and step 7 the extracted runs.
+     - Covered in part. The unit tests of k_effective are ``tests/test_capratio.py::test_summing_node_to_own_output_raises_pole`` (1 fF from a Cn top plate to the output raises the pole by the hand value, 1.17e-4, and leaves the zero) and ``test_cn_top_to_own_bottom_moves_pole_and_zero`` (1 fF on Cn raises pole, zero and k_effective by 1 fF/Cm, 3.28e-4). The capratio bench prints k_pole, k_zero and k_effective of the extracted arrays at tt, ff and ss in every ``signoff run``; the arrays alone give k_effective = 0.642845 at tt, 1.2e-5 below 9/14 (doc/primitives.rst, section 4.4). Step 6 adds coefficient_error on the schematic and step 7 the extracted response runs.
    * - R3
      - high
      - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
      - The CMFB capacitors sit in an array of their own with their own unit, whose side the patch halves. The fault is tried on the schematic first and is listed as a miss if it escapes. The reset is never weakened (sections 4.2, 4.5 and 7.4).
      - Startup bench at three corners with the CMFB capacitors at full, half and quarter size.
-     - Not covered yet. Step 4 adds it.
+     - Not covered yet. Step 4 adds the startup bench. The CMFB array exists with its own 10 um unit (test cell cmfb_array), so the patch can halve that side to 5 um, which the cmim leaf check still accepts.
    * - R4
      - high
      - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.
@@ -106,7 +110,7 @@ The findings of the first review are listed below in the project's words.
      - Side-by-side arrays with the OTA below them give a bounding box of 56,400 um2. A 15 um pitch leaves 3.66 um between TopMetal1 plates, less than one bus needs (4.92 um).
      - One 10 by 10 main array, a small CMFB array and a box floorplan with a 90 um strip. The pitch leaves room for a TopMetal1 bus, or the buses move to TopMetal2 (sections 4.2, 5 and 6.3).
      - Area from a rectangle floorplan, and the area row.
-     - Not covered yet. Step 2 adds the floorplan area and step 7 the area row.
+     - Covered in part. ``python -m sercaplayout.floorplan`` (``make``, ``build/floorplan.json``) gives the rectangle for Lu of 12, 13 and 14 um from the built arrays, tested by ``tests/test_floorplan.py``. The top-plate lines run on TopMetal2 over the units, so the main array is 160 by 154 um at Lu = 12 um. With the CMFB array below it, as the plan draws it, the rectangle is 61,856 um2, over the stretch limit, because the plan's estimate leaves out the CMFB array's height. With the CMFB array at the foot of the strip it is 39,335 um2 (doc/floorplan.rst). Step 7 adds the area row on the section's layout.
    * - R11
      - medium
      - Doubling only the tail mirror gives 140 uA and passes the supply current row. Doubling the nmos sink mirror is undone by the CMFB.
@@ -130,7 +134,7 @@ The findings of the first review are listed below in the project's words.
      - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.
      - Numbers and wording corrected (sections 2 and 4.3).
      - capratio hand check with 1.5 fF/um2 and 0.04 fF/um.
-     - Numbers corrected in the plan. The weak point near mid-rail is covered now: ``make characterise`` finds the largest on-resistance of every switch test cell between 0.60 V and 0.71 V at tt, ff and ss. The capratio hand check comes in step 2.
+     - Numbers corrected in the plan. The weak point near mid-rail is covered now: ``make characterise`` finds the largest on-resistance of every switch test cell between 0.60 V and 0.71 V at tt, ff and ss. The capratio hand check is ``tests/test_capratio.py::test_main_array_against_hand_value`` (14 units of 217.92 fF at tt and 196.32 fF at bcs, 1.5 fF/um2 and 0.04 fF/um, within 0.1 %), with ``tests/test_capacitor_array.py`` taking the same unit value from the drawn MIM squares of the built cells.
 
 3. Cases of the second review
 =============================

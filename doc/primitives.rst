@@ -254,11 +254,20 @@ centre as possible. On a grid with an even number of rows and columns no
 site lies at the centre, so a group of odd count cannot have its
 centroid there. Its offset is half a pitch divided by its count in each
 axis (1/18 of a pitch for 9 units), which is the least possible, and the
-p and n groups together have their centroid at the centre. The pairs are
-then exchanged while that brings the spread of the groups about the
-centre closer together, as long as no row holds more groups than the
-unit has top-plate lines. The placement is fixed by the parameters and
-repeats on every build. Side n is therefore not a mirror image of side p.
+p and n groups together have their centroid at the centre.
+
+The pairs are then arranged by a cost with four terms, in order of
+priority. No row may hold more groups than the unit has top-plate lines.
+Every centroid must be as near the centre as the counts allow. The top
+plates of Cm and Cn of each side must see bottom plates among their four
+neighbours whose couplings cancel in the section's charge equation, so
+that the pole and zero of each side would not move if every neighbour
+coupled equally (section 4.4). Last, the groups' mean squared distances
+from the centre are kept close together. An arrangement with at most
+20,000 distinct orders of its pairs is searched whole, which covers the
+CMFB array. A larger one starts from four orders and exchanges pairs
+while the cost falls. The placement is fixed by the parameters and
+repeats on every build. Side n is not a mirror image of side p.
 
 The placements of the default design are listed below. The file is
 written by ``make tables``.
@@ -304,6 +313,82 @@ LVS by Magic and netgen in ``signoff run``, and the kit's KLayout LVS
 (``make klvs``). For the kit's deck, a dummy unit whose two terminals lie
 on one net is left out of the schematic, because the deck's extractor
 does not report a device shorted on itself.
+
+The capratio bench (``sercaplayout.measure.capratio``, a command bench of
+``signoff/allpass.toml``) reads the netlist that Magic extracts from
+cap_arrays. It finds the capacitance between every pair of ports from one
+ac run per port in ngspice, with the kit's capacitor models of the
+corner. The capacitance of a group is the one between its top-plate and
+bottom-plate nets, device and wiring together. Its unit value is that
+capacitance divided by the group's units, and the ratio error of an
+array is the largest unit value over the smallest, less one. The
+specification's capacitor_ratio row holds the worst error of any array
+to 1 %.
+
+The bench also works the section's charge equation (architecture plan,
+section 4.1) on the extracted coupling matrix of the main array. The top
+plates of Cm and Cn of a side form its summing node in phase 2. Every
+coupling from them to a bottom plate enters the equation as that plate's
+signal in each phase, with the sign of its side, so it moves the pole, the
+zero or both. k_effective is the k of the all-pass model whose phase fits
+best at the tones of the response bench (f/fs of 0.05 to 0.45).
+
+The figures below were printed by ``signoff run signoff/allpass.toml`` on
+commit 755dfa3 (Sun Dec 20 2026). The hand value of a unit is
+217.92 fF at typical (1.5 fF/um2 of area and 0.04 fF/um of edge for a
+12 um square), 196.32 fF at ff (cap bcs, 0.9 of the area term) and
+239.52 fF at ss (cap wcs, 1.1 of the area term).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst ratio error (%)
+     - main, unit values (fF)
+     - CMFB, unit values (fF)
+     - k_pole p, n
+     - k_zero p, n
+     - k_effective
+   * - tt
+     - 0.056
+     - 218.76 to 218.88
+     - 152.55 to 152.56
+     - 0.642835, 0.642863
+     - 0.642846, 0.642836
+     - 0.642845
+   * - ff
+     - 0.062
+     - 197.16 to 197.28
+     - 137.55 to 137.56
+     - 0.642833, 0.642863
+     - 0.642845, 0.642834
+     - 0.642844
+   * - ss
+     - 0.051
+     - 240.36 to 240.48
+     - 167.55 to 167.56
+     - 0.642837, 0.642862
+     - 0.642847, 0.642838
+     - 0.642846
+
+The wiring adds about 0.9 fF to each 12 um unit (0.4 %), in the same
+share for every group. The extracted k_effective lies 1.2e-5 below
+9/14 = 0.642857, which is about 0.1 fF of net upward coupling at the
+plan's 1.2e-4 per fF. It is well inside the coefficient window (0.641517
+to 0.642857), so the finite-gain shift of the OTA can still be aimed at
+the middle of the window.
+
+Two layout choices keep the coupling this low. In the first drawn
+version, the bottom-plate trunks lay beside the top-plate trunks and
+every top-plate line crossed them, and the placement took no account of
+neighbours. That version gave k_effective = 0.64319 at tt, 3.3e-4 above
+9/14 and outside the window. Moving the bottom-plate trunks above and
+below the array brought it to 0.64308. The placement now also weighs, for
+each side, the pole and zero shift that the four neighbours of every Cm
+and Cn unit would cause if each neighbour coupled equally, and keeps that
+shift near zero. This brought the extracted value to the figures above.
+Each step was run with ``signoff sim signoff/allpass.toml capratio
+--corner tt`` on the working tree of that moment.
 
 5. Test cells
 =============

@@ -19,14 +19,15 @@ Two commands do all set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, and builds the GDS, SPICE and pin views of every test cell of the default design under `build/` |
+| `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, builds the GDS, SPICE and pin views of every test cell of the default design under `build/`, runs the coefficient step (`build/coefficients.json`) and the section floorplan (`build/floorplan.json`) |
 | `make test` | builds as `make` does, runs the tests (pytest), runs the kit's KLayout LVS on every test cell as a second LVS, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
 Both work with `make -j`. `make clean` removes `build/`. Within
 `make test`, `make characterise` measures the on-resistance of every
 transmission gate test cell at tt, ff and ss, on the schematic and on
 the extracted netlist. `make tables` rewrites the generated tables in
-`doc/generated/` from such a run.
+`doc/generated/` from such a run, with the floorplan table and the
+placement of every capacitor array.
 
 ## 2. Tools needed on the machine
 
@@ -48,11 +49,11 @@ when the last line of `signoff run signoff/allpass.toml` reads
 
 | path | content |
 |---|---|
-| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `cells.py`, `cli.py` |
+| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `cells.py`, `coefficients.py`, `floorplan.py`, `cli.py` |
 | `designs/` | design parameter files |
 | `signoff/` | sign-off configuration, the locked specification copy, the pending list |
 | `tests/` | pytest tests, with `cases/` (inputs made here), `fixtures/` (inputs taken from elsewhere) and `faults/` (planted test bugs) |
-| `doc/` | design review table and reports |
+| `doc/` | design review table, primitives, coefficients and floorplan reports |
 
 The locked specification `signoff/allpass.limits.toml` is a committed
 copy of the project's lock. `signoff run` compares it with the lock.
