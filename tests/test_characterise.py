@@ -32,6 +32,7 @@ def test_figures_read():
     ("ron_timestep.txt",       "timestep too small"),
     ("ron_garbled.txt",        "missing"),
     ("ron_twice.txt",          "twice"),
+    ("ron_ignored_line.txt",   "not a valid"),
 ])
 def test_bad_output_fails(case, message):
     with pytest.raises(ngspice.SimulationError, match=message):

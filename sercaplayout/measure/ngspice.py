@@ -13,7 +13,8 @@ from sercaplayout import tech
 
 TIMEOUT = 300
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at=\s*([-+0-9.eE]+))?\s*$")
-FAILURES = ("error", "failed", "aborted", "timestep too small", "singular matrix", "no such vector")
+FAILURES = ("error", "failed", "aborted", "timestep too small", "singular matrix", "no such vector",
+            "not a valid")
 
 
 class SimulationError(RuntimeError):

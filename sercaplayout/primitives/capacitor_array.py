@@ -32,7 +32,7 @@ LINE_WIDTH     = 2.00   # TopMetal2 top-plate line (TM2.a)
 LINE_PITCH     = 4.00   # TM2.a plus TM2.b
 VIA2_SIZE      = 0.90   # TopVia2 (TV2.a)
 VIA2_ENCLOSURE = 0.50   # TopMetal1 and TopMetal2 around TopVia2 (TV2.c, TV2.d)
-PLATE_INSET    = 0.33   # the PCell's TopMetal1 plate inside MIM for a 12 um unit; checked per leaf
+PLATE_INSET    = 0.33   # the PCell's TopMetal1 plate inside MIM, at most; checked per leaf
 BOTTOM_WIDTH   = 1.00   # Metal4 bottom-plate line under a column
 BOTTOM_PITCH   = 2.00
 
@@ -315,9 +315,8 @@ def placement(params, limit=None):
     so a group with an even count has its centroid exactly at the centre.
     The odd unit of a group on side p and the odd unit of the same group on
     side n share one point-symmetric pair, as near the centre as possible.
-    Pairs are then exchanged while that brings the groups' spread from the
-    centre closer together, without more groups in a row than the unit
-    holds top-plate lines.
+    The pairs are then arranged for the least cost (_cost): whole search
+    for small arrays, pair exchanges from several starts for large ones.
     """
     rows, columns = params.rows, params.columns
     limit = top_line_count(params.unit_side) if limit is None else limit
