@@ -81,16 +81,11 @@ ARRAY_GAP = 6.0     # between stacked arrays, past the dummy tie below the upper
 
 def arrays_cell(name, params_list, leaves):
     top = Canvas(name)
-    ports = []
-    spice = None
-    y = 0.0
-    children = []
-    for params in params_list:
-        canvas, subckt, record = array_mod.capacitor_array(params, leaves)
-        children.append((canvas, subckt, record))
+    children = [array_mod.capacitor_array(params, leaves) for params in params_list]
     width = max(canvas.bbox()[2] - canvas.bbox()[0] for canvas, _, _ in children)
     left = min(canvas.bbox()[0] for canvas, _, _ in children)
     spice = Subckt(name, [port for _, subckt, _ in children for port in subckt.ports])
+    y = 0.0
     for index, (canvas, subckt, record) in enumerate(children):
         x0, y0, x1, y1 = canvas.bbox()
         x = left + (width - (x1 - x0)) / 2 - x0

@@ -70,8 +70,8 @@ def floorplan(design, build):
     rows = []
     for main, cmfb in array_sets(design):
         both, _ = cells.arrays_cell(f"floorplan_{main.unit_side:g}", [main, cmfb], leaves)
-        main_alone, _ = cells.arrays_cell(f"floorplan_main_{main.unit_side:g}", [main], leaves)
-        cmfb_alone, _ = cells.arrays_cell(f"floorplan_cmfb_{main.unit_side:g}", [cmfb], leaves)
+        main_alone = both.children[f"capacitor_array_{main.name}"]
+        cmfb_alone = both.children[f"capacitor_array_{cmfb.name}"]
         rows.append({"unit_side_um": main.unit_side, "cmfb_unit_side_um": cmfb.unit_side,
                      "main_box_um": [round(v, 3) for v in main_alone.bbox()],
                      "cmfb_box_um": [round(v, 3) for v in cmfb_alone.bbox()],
