@@ -13,7 +13,7 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: all venv cells floorplan coefficients test pytest klvs characterise tables signoff pending clean
+.PHONY: all venv cells floorplan coefficients test pytest rules klvs characterise tables signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells floorplan coefficients
@@ -48,26 +48,33 @@ $(BUILD)/coefficients.json: sercaplayout/coefficients.py tests/fixtures/printed_
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: pytest klvs characterise signoff pending
+test: pytest rules klvs characterise signoff pending
 
 pytest: cells floorplan coefficients
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "==== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the library's own layout rules, on every test cell
+rules: cells
+	@start=$$(date +%s); status=0; $(PY) -m sercaplayout.rules $(CELL_NAMES) --build $(BUILD) || status=$$?; \
+	echo "==== stage rules: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # second LVS with the kit's KLayout deck, on every test cell
 klvs: cells | pytest
 	@start=$$(date +%s); status=0; $(PY) -m sercaplayout.klvs $(CELL_NAMES) --build $(BUILD) || status=$$?; \
 	echo "==== stage klvs: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# switch on-resistance over corners, schematic against extracted; TABLES=1
-# also rewrites the generated tables in doc/
+# switch on-resistance, pair split and mirror ratio over corners, schematic
+# against extracted; TABLES=1 also rewrites the generated tables in doc/
 characterise: cells | pytest
 	@start=$$(date +%s); status=0; \
-	$(SIGNOFF) extract signoff/allpass.toml $(TGATE_CELLS) || status=$$?; \
+	$(SIGNOFF) extract signoff/allpass.toml $(TGATE_CELLS) $(MATCHED_CELLS) || status=$$?; \
 	for cell in $(TGATE_CELLS); do \
 	    $(PY) -m sercaplayout.characterise $$cell --build $(BUILD) \
 	        $(if $(TABLES),--table doc/generated/$${cell}_ron.rst) || status=1; \
 	done; \
+	$(PY) -m sercaplayout.measure.matched $(DESIGN) $(MATCHED_CELLS) --build $(BUILD) \
+	    $(if $(TABLES),--table doc/generated/matched_dc.rst) || status=1; \
 	echo "==== stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
 
 tables:

@@ -19,22 +19,30 @@ Steps are those of the architecture plan, section 9 (Order of work),
 numbered 1 to 8. Section numbers in the fix column also refer to the
 architecture plan.
 
-The project stands at step 2. The kit's nmos, pmos and cmim PCells are
+The project stands at step 3. The kit's nmos, pmos and cmim PCells are
 drawn as leaves by KLayout in batch, and rppd leaves can also be drawn.
-Three primitives exist. The guard_ring primitive draws closed ptap and
+Five primitives exist. The guard_ring primitive draws closed ptap and
 ntap rings. The transmission_gate primitive places nmos and pmos in
 parallel, with half-size dummies on both terminals driven by the opposite
 phase. The capacitor_array primitive places cap_cmim units of both sides
-in common centroid inside a dummy ring. The test cells tgate_dummies,
-tgate_plain, tgate_long, nmos_ring, pmos_ring, main_array, cmfb_array and
-cap_arrays pass the kit's DRC and the LVS by Magic and netgen under
-``signoff run signoff/allpass.toml``. The coefficient step
-(``sercaplayout.coefficients``) and the capratio bench exist, and the
-capacitor_ratio row is met on the extracted arrays. CI (``.ci/run``)
-prints the time of each stage. There is no OTA, section, layout rule or
-other bench yet. Each of them stands in the project's pending list with
-the step that builds it, which is why most covering tests or runs below
-are still to come.
+in common centroid inside a dummy ring. The differential_pair primitive
+places two sides in an ABBA finger order with tied-off end dummies inside
+a tap ring, and the cascode_mirror primitive places a low-voltage cascode
+mirror of an integer finger ratio in two rows of one palindromic order
+inside a tap ring. The test cells tgate_dummies, tgate_plain, tgate_long,
+nmos_ring, pmos_ring, main_array, cmfb_array, cap_arrays, pair_pmos,
+pair_nmos_plain, mirror_nmos and mirror_pmos pass the kit's DRC and the
+LVS by Magic and netgen under ``signoff run signoff/allpass.toml``, and
+the kit's KLayout LVS (``make klvs``). Two of the three layout rules of
+section 6.4 exist (``sercaplayout.rules``, device_under_array and
+guard_ring_closed), ``make rules`` runs them on every test cell, and the
+planted fault guard_gap is caught by them in ``signoff run``. The
+coefficient step (``sercaplayout.coefficients``) and the capratio bench
+exist, and the capacitor_ratio row is met on the extracted arrays. CI
+(``.ci/run``) prints the time of each stage. There is no OTA, section,
+clock crossing rule or section bench yet. Each of them stands in the
+project's pending list with the step that builds it, which is why most
+covering tests or runs below are still to come.
 
 2. Findings of the first review
 ===============================
@@ -74,7 +82,7 @@ The findings of the first review are listed below in the project's words.
      - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.
      - Every top-plate net carries a label and the top_plate role. The rule checks all of its wiring shapes and excludes only a switch's own gate over its channel (section 6.4).
      - A test case with a phase wire across a top-plate lead outside the array, which must fail the rule.
-     - Not covered yet. Step 7 adds it with the clock crossing rule.
+     - Not covered yet. Step 7 adds it with the clock crossing rule. The two other rules of section 6.4 exist (doc/rules.rst) and read nets from the layout's labels by KLayout's connectivity extraction, as the clock crossing rule will. They do not cover this finding.
    * - R5
      - high
      - In power-down an ungated start-up branch draws tens of microamperes into the clamps. Long nmos devices below gates pulled to their off rails still leak 22 nA/um at ff and 85 C, which gives 0.7 to 0.9 uA in all.

@@ -1,14 +1,14 @@
-==============================================
-Switch, guard ring and capacitor array primitives
-==============================================
+=================================================
+Switch, ring, array and matched-device primitives
+=================================================
 
 1. Description
 ==============
 
-This page describes three layout primitives of sercaplayout, the
-transmission gate, the guard ring and the capacitor array, and the test
-cells that prove them.
-Both are Python functions that return a gdstk cell, a SPICE subcircuit and
+This page describes the layout primitives of sercaplayout (the
+transmission gate, the guard ring, the capacitor array, the differential
+pair and the cascode mirror) and the test cells that prove them.
+Each is a Python function that return a gdstk cell, a SPICE subcircuit and
 a pin list. The MOS devices and the unit capacitors are leaves drawn by the kit's nmos,
 pmos and cmim PCells (KLayout in batch). Gate contacts, buses, clock lines, rings and
 labels are drawn in gdstk.
@@ -390,12 +390,188 @@ shift near zero. This brought the extracted value to the figures above.
 Each step was run with ``signoff sim signoff/allpass.toml capratio
 --corner tt`` on the working tree of that moment.
 
-5. Test cells
+5. Differential pair
+====================
+
+5.1 Circuit
+-----------
+
+The differential pair holds two sides of equal sg13_lv_nmos or
+sg13_lv_pmos devices with a common source S. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - role
+     - description
+   * - DA, DB
+     - signal
+     - drains of sides A and B
+   * - GA, GB
+     - signal
+     - gates of sides A and B
+   * - S
+     - signal
+     - common source
+   * - B
+     - supply
+     - bulk, the net of the pair's tap ring (ptap around nmos, ntap around pmos)
+
+A test cell of kind ``differential_pair`` gives the parameters below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - description
+   * - device
+     - nmos or pmos
+   * - w
+     - width of each side over all its fingers (um)
+   * - l
+     - gate length (um)
+   * - fingers
+     - fingers of each side, an even number of at least 2
+   * - dummies
+     - dummy fingers at each end of the row, 0 to 4 (default 1)
+
+Each finger is a one-finger leaf of width w / fingers, which must be at
+least 0.3 um and a multiple of 10 nm. A dummy has the same finger width
+and its gate, source and drain on B, so it is off.
+
+5.2 Layout
+----------
+
+The fingers form one row in the order ABBA, repeated once for every two
+fingers of a side (ABBAABBA for four). The order is a palindrome, so the
+two sides share one centroid. The fingers of the right half are mirrored,
+so that every finger of the left half faces its partner across the centre
+with the same orientation of source and drain. The dummies close the row
+at both ends.
+
+The gates are contacted below the row and joined by two Metal2 lines, GA
+nearest. The source and drain strips run up on Metal1 to four Metal2
+buses above the row, S nearest, then DA, DB and the dummies' B. A bus
+over the fingers (as in the transmission gate) is not used, because three
+nets do not fit over a narrow finger. The dummy gates run down on Metal1
+to the ring, and the B bus ends on the ring's left side through Via1. The
+ring is 0.4 um outside every device and wire.
+
+6. Cascode mirror
+=================
+
+6.1 Circuit
+-----------
+
+The cascode mirror is a low-voltage cascode current mirror. The mirror
+devices have their sources on the rail and their gates on IN. The input
+cascode takes the input current at IN and the output cascode gives the
+output current at OUT, both with their gates on VCAS, which the user
+biases so that the mirror devices stay saturated. The gate of the mirror
+is tied to the input cascode's drain, so both mirror devices see the same
+drain voltage. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - role
+     - description
+   * - IN
+     - signal
+     - input current, and the gate of the mirror devices
+   * - OUT
+     - signal
+     - output current
+   * - VCAS
+     - signal
+     - gate of both cascodes
+   * - VSS or VDD
+     - supply
+     - rail and bulk of an nmos or pmos mirror, the net of its tap ring
+
+A test cell of kind ``cascode_mirror`` gives the parameters below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - description
+   * - device
+     - nmos or pmos
+   * - w, l
+     - width of one mirror finger and the mirror's gate length (um)
+   * - ratio
+     - fingers of the input and the output side, for example [1, 4]
+   * - cascode_w, cascode_l
+     - width of one cascode finger and the cascodes' gate length (um)
+   * - dummies
+     - dummy fingers at each end of both rows, 0 to 4 (default 1)
+
+The ratio of output to input current is the ratio of the finger counts.
+Both counts may not be odd, because no order of the fingers then puts
+both centroids on the centre. A ratio of 1:1 is therefore drawn as 2:2.
+
+6.2 Layout
+----------
+
+The mirror fingers form the lower row and the cascode fingers the upper
+row, in the same palindromic order. The odd side, if any, takes the
+centre finger, and the fingers of the smaller side are spread evenly over
+each half (BBABB for 1:4, BBABBABB for 2:6). Both rows are centred on
+one axis, so the mirror and cascode fingers of each side share one
+centroid.
+
+The gates of the mirror row are contacted below it and joined by the IN
+line. The gates of the cascode row are contacted above it and joined by
+the VCAS line. Between the rows lie two zones of Metal2 buses. The mirror
+row's strips run up to the rail, NA and NB buses, and the cascode row's
+strips run down to the IN, OUT, NA, NB and (with dummies) rail buses. The
+two zones do not overlap, so no Metal1 strip of one row meets a strip of
+the other. Metal3 verticals join NA on the left, NB on the right, and the
+IN line to the IN bus further left. Both rail buses end on the ring's left
+side through Via1, and the dummy gates run out to the ring below and
+above.
+
+6.3 dc check over corners
+-------------------------
+
+``make characterise`` runs two benches on every pair and mirror test
+cell, on the schematic netlist and on the netlist extracted by
+``signoff extract``, at tt, ff and ss. ``benches/mirror_ratio.sp`` drives
+10 uA into IN (out of IN for pmos) with VCAS at 0.85 V (nmos) or 0.35 V
+(pmos) and sweeps OUT. ``benches/pair_split.sp`` feeds a 20 uA tail,
+holds the drains at 0.2 V (pmos) or 0.9 V (nmos) and sweeps GA about GB.
+The command ``python -m sercaplayout.measure.matched`` fails when a mirror
+ratio at OUT = 0.6 V lies more than 1 % from the finger ratio, when the
+split at zero input exceeds 1e-4, when the split at GA = GB + 20 mV lies
+outside 0.05 to 0.3 in size or has the wrong sign, or when the two views
+differ by more than 1 %.
+
+The table below was written by ``make characterise TABLES=1`` on
+2026-12-20 from the working tree of this change (the layouts of the
+commit that adds this section).
+
+.. include:: generated/matched_dc.rst
+
+Both mirrors give their finger ratio at 0.6 V within 0.2 % at every
+corner. The nmos mirror loses about 6 % of its output current at 0.3 V,
+where the output cascode leaves saturation, and the pmos mirror loses
+about 2 % at 0.9 V for the same reason. The split of the pmos pair at
+20 mV is 0.1353 at tt, against 0.1357 from the pair's gm/Id of 13.57 per
+volt at its operating point (an op run by
+``tests/cases/matched/pair_gm.sp``). The extracted netlists give the
+same dc figures as the schematics, as expected, because extraction adds
+only capacitance.
+
+7. Test cells
 =============
 
 Each test cell below is signed off by ``signoff run signoff/allpass.toml``
-(the kit's KLayout DRC, and LVS by Magic and netgen) and checked again by
-the kit's KLayout LVS deck (``make klvs``).
+(the kit's KLayout DRC, and LVS by Magic and netgen), checked again by
+the kit's KLayout LVS deck (``make klvs``) and by the library's own
+layout rules (``make rules``, doc/rules.rst).
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +594,11 @@ the kit's KLayout LVS deck (``make klvs``).
      - the CMFB array (cc 4, cs 4 per side, 10 um units, 4 by 4 in a dummy ring)
    * - cap_arrays
      - both arrays, the CMFB array below the main array; the capratio bench reads this cell
+   * - pair_pmos
+     - the OTA's pmos input pair as a first size: 8 um a side in four fingers, L 0.5 um, one dummy at each end
+   * - pair_nmos_plain
+     - an nmos pair of 0.5 um fingers, two a side, L 0.13 um, no dummies
+   * - mirror_nmos
+     - nmos cascode mirror 1:4, 1 um fingers, mirror L 2 um, cascode L 0.5 um, one dummy at each end
+   * - mirror_pmos
+     - pmos cascode mirror 2:1, 2 um fingers of L 1 um, cascodes 1.5 um of L 0.3 um, two dummies at each end

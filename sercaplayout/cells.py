@@ -5,12 +5,15 @@
 from sercaplayout import leaves as leafmod
 from sercaplayout.layout import Canvas, grow
 from sercaplayout.primitives import capacitor_array as array_mod
+from sercaplayout.primitives import cascode_mirror as mirror_mod
+from sercaplayout.primitives import differential_pair as pair_mod
 from sercaplayout.primitives import guard_ring as ring_mod
+from sercaplayout.primitives.interdigitate import MatchError
 from sercaplayout.primitives.mos_row import VIA_PAD, Device, draw_bus, place_row
 from sercaplayout.primitives.transmission_gate import RING_MARGIN, TgateParams, transmission_gate
 from sercaplayout.spice import Subckt
 
-KINDS = ("transmission_gate", "mos_in_ring", "capacitor_arrays")
+KINDS = ("transmission_gate", "mos_in_ring", "capacitor_arrays", "differential_pair", "cascode_mirror")
 
 
 class CellError(ValueError):
@@ -146,6 +149,51 @@ def entry_array_params(entry, design):
 
 
 # ----------------------------------------------------------------------
+# Differential pair and cascode mirror, each inside its own ring
+# ----------------------------------------------------------------------
+
+def wrapped_cell(name, child, child_spice):
+    top = Canvas(name)
+    top.place(child, 0, 0, prefix="")
+    top.export(child.pins, 0, 0)
+    spice = Subckt(name, list(child_spice.ports))
+    spice.instance("1", child_spice, list(child_spice.ports))
+    return top, spice
+
+
+PAIR_KEYS   = {"device", "w", "l", "fingers", "dummies"}
+MIRROR_KEYS = {"device", "w", "l", "ratio", "cascode_w", "cascode_l", "dummies"}
+
+
+def _entry_values(entry, keys, required):
+    values = {k: v for k, v in entry.items() if k not in ("name", "kind")}
+    unknown = set(values) - keys
+    missing = set(required) - set(values)
+    if unknown or missing:
+        raise CellError(f"test cell {entry.get('name')}: {entry.get('kind')} takes {', '.join(sorted(keys))}; "
+                        f"unknown {sorted(unknown)}, missing {sorted(missing)}")
+    return values
+
+
+def entry_pair_params(entry):
+    values = _entry_values(entry, PAIR_KEYS, ("device", "w", "l", "fingers"))
+    try:
+        return pair_mod.check(pair_mod.PairParams(**values))
+    except MatchError as error:
+        raise CellError(f"test cell {entry.get('name')}: {error}") from None
+
+
+def entry_mirror_params(entry):
+    values = _entry_values(entry, MIRROR_KEYS, ("device", "w", "l", "ratio", "cascode_w", "cascode_l"))
+    if isinstance(values.get("ratio"), list):
+        values["ratio"] = tuple(values["ratio"])
+    try:
+        return mirror_mod.check(mirror_mod.MirrorParams(**values))
+    except MatchError as error:
+        raise CellError(f"test cell {entry.get('name')}: {error}") from None
+
+
+# ----------------------------------------------------------------------
 # Design file entries
 # ----------------------------------------------------------------------
 
@@ -184,6 +232,10 @@ def needed_leaves(entry, design):
         return [mos_cell_leaf(entry)]
     if kind == "capacitor_arrays":
         return list(dict.fromkeys(params.leaf() for params in entry_array_params(entry, design)))
+    if kind == "differential_pair":
+        return entry_pair_params(entry).all_leaves()
+    if kind == "cascode_mirror":
+        return entry_mirror_params(entry).all_leaves()
     raise CellError(f"test cell {entry.get('name')}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")
 
 
@@ -199,4 +251,8 @@ def build(entry, design, leaves):
             return arrays_cell(name, entry_array_params(entry, design), leaves)
         except array_mod.ArrayError as error:
             raise CellError(str(error)) from None
+    if kind == "differential_pair":
+        return wrapped_cell(name, *pair_mod.differential_pair(f"{name}_dp", entry_pair_params(entry), leaves))
+    if kind == "cascode_mirror":
+        return wrapped_cell(name, *mirror_mod.cascode_mirror(f"{name}_cm", entry_mirror_params(entry), leaves))
     raise CellError(f"test cell {name}: unknown kind '{kind}'; known kinds: {', '.join(KINDS)}")

@@ -53,6 +53,8 @@ def cmd_makefile(args):
     lines.append("CELL_NAMES := " + " ".join(entry["name"] for entry in entries))
     lines.append("TGATE_CELLS := " + " ".join(entry["name"] for entry in entries
                                             if entry.get("kind") == "transmission_gate"))
+    lines.append("MATCHED_CELLS := " + " ".join(entry["name"] for entry in entries
+                                              if entry.get("kind") in ("differential_pair", "cascode_mirror")))
     text = "\n".join(lines) + "\n"
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)

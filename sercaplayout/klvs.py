@@ -99,10 +99,11 @@ def cdl_text(spice_text, top):
         model = positional[-1]
         if model.lower() in subcircuits:
             out.append(line)
-        elif model.lower() in CDL_PREFIX and len(positional) == 4 and positional[1] == positional[2]:
-            # The deck's extractor never sees a two-terminal device shorted on
-            # itself (an array's dummy units), so the schematic drops it too.
-            out.append(f"* {words[0]} dropped: both terminals on {positional[1]}")
+        elif model.lower() in CDL_PREFIX and len(positional) >= 4 and len(set(positional[1:-1])) == 1:
+            # The deck's extractor never reports a device with every terminal
+            # on one net (an array's dummy unit, a tied-off dummy finger), so
+            # the schematic drops it too.
+            out.append(f"* {words[0]} dropped: every terminal on {positional[1]}")
         elif model.lower() in CDL_PREFIX:
             out.append(" ".join([CDL_PREFIX[model.lower()] + words[0][1:]] + words[1:]))
         else:

@@ -158,8 +158,26 @@ def test_cdl_capacitors():
     lines = klvs.cdl_text(CAPS, "caps").splitlines()
     assert "CC1 T B cap_cmim w=12u l=12u m=1" in lines
     assert "CC3 T DUM cap_cmim w=12u l=12u m=1" in lines
-    assert "* XC2 dropped: both terminals on DUM" in lines
+    assert "* XC2 dropped: every terminal on DUM" in lines
     assert not any(line.startswith("XC") for line in lines)
+
+
+DUMMIES = """* dummies
+.subckt dummies D G S VDD
+XMd VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMg D VDD VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMs VDD VDD S VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XM1 D G S VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+.ends dummies
+"""
+
+
+def test_cdl_tied_off_dummy_fingers():
+    lines = klvs.cdl_text(DUMMIES, "dummies").splitlines()
+    assert "* XMd dropped: every terminal on VDD" in lines
+    assert "MMg D VDD VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1" in lines
+    assert "MMs VDD VDD S VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1" in lines
+    assert "MM1 D G S VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1" in lines
 
 
 def test_cdl_unknown_model():

@@ -1,0 +1,32 @@
+# ring_gap_bridged.toml  5 nm gaps in both loops, bridged outside (Activ) and inside (Metal1) the band
+
+include = ["ring_a_vss.toml"]
+
+[layers]
+Activ = [
+    [-0.3, -0.3, 4.3, 0.0],
+    [-0.3,  3.0, 1.995, 3.3],
+    [ 2.0,  3.0, 4.3, 3.3],
+    [-0.3,  0.0, 0.0, 3.0],
+    [ 4.0,  0.0, 4.3, 3.0],
+    [ 1.8,  3.3, 2.2, 3.6],
+]
+Metal1 = [
+    [-0.3, -0.3, 4.3, 0.0],
+    [-0.3,  3.0, 1.995, 3.3],
+    [ 2.0,  3.0, 4.3, 3.3],
+    [-0.3,  0.0, 0.0, 3.0],
+    [ 4.0,  0.0, 4.3, 3.0],
+    [ 1.8,  2.6, 2.2, 3.0],
+]
+
+[[ring]]
+name  = "ring_a"
+kind  = "ptap"
+net   = "VSS"
+inner = [0.0, 0.0, 4.0, 3.0]
+width = 0.3
+
+[expect]
+device_under_array = "n/a (no capacitor array)"
+guard_ring_closed  = ["guard ring ring_a is open in Activ", "guard ring ring_a is open in Metal1"]

@@ -1,0 +1,27 @@
+# ring_shorted.toml  A closed ptap ring on VSS that also carries VDD
+
+include = ["ring_a_activ.toml", "ring_a_metal1.toml"]
+
+[layers]
+pSD = [[-0.5, -0.5, 4.5, 3.5]]
+
+[[label]]
+layer = "Metal1"
+text  = "VSS"
+at    = [-0.15, 1.5]
+
+[[label]]
+layer = "Metal1"
+text  = "VDD"
+at    = [4.15, 1.5]
+
+[[ring]]
+name  = "ring_a"
+kind  = "ptap"
+net   = "VSS"
+inner = [0.0, 0.0, 4.0, 3.0]
+width = 0.3
+
+[expect]
+device_under_array = "n/a (no capacitor array)"
+guard_ring_closed  = ["guard ring ring_a carries net VDD,VSS, declared VSS"]

@@ -20,11 +20,14 @@ Two commands do all set-up and work:
 | command | what it does |
 |---|---|
 | `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, builds the GDS, SPICE and pin views of every test cell of the default design under `build/`, runs the coefficient step (`build/coefficients.json`) and the section floorplan (`build/floorplan.json`) |
-| `make test` | builds as `make` does, runs the tests (pytest), runs the kit's KLayout LVS on every test cell as a second LVS, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
+| `make test` | builds as `make` does, runs the tests (pytest), runs the library's layout rules on every test cell, runs the kit's KLayout LVS on every test cell as a second LVS, measures the test cells over corners, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
 Both work with `make -j`. `make clean` removes `build/`. Within
-`make test`, `make characterise` measures the on-resistance of every
-transmission gate test cell at tt, ff and ss, on the schematic and on
+`make test`, `make rules` runs the device-under-array and guard-ring
+rules of `sercaplayout.rules` on every built cell (doc/rules.rst), and
+`make characterise` measures the on-resistance of every transmission
+gate test cell, the current split of every differential pair and the
+ratio of every cascode mirror at tt, ff and ss, on the schematic and on
 the extracted netlist. `make tables` rewrites the generated tables in
 `doc/generated/` from such a run, with the floorplan table and the
 placement of every capacitor array.
@@ -49,11 +52,12 @@ when the last line of `signoff run signoff/allpass.toml` reads
 
 | path | content |
 |---|---|
-| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `cells.py`, `coefficients.py`, `floorplan.py`, `cli.py` |
+| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `rules.py`, `cells.py`, `coefficients.py`, `floorplan.py`, `cli.py` |
+| `benches/` | ngspice decks of the primitives' characterisation |
 | `designs/` | design parameter files |
 | `signoff/` | sign-off configuration, the locked specification copy, the pending list |
 | `tests/` | pytest tests, with `cases/` (inputs made here), `fixtures/` (inputs taken from elsewhere) and `faults/` (planted test bugs) |
-| `doc/` | design review table, primitives, coefficients and floorplan reports |
+| `doc/` | design review table, primitives, layout rules, coefficients and floorplan reports |
 
 The locked specification `signoff/allpass.limits.toml` is a committed
 copy of the project's lock. `signoff run` compares it with the lock.
