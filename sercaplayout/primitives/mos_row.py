@@ -60,60 +60,82 @@ def _gate_bar(canvas, geometry, x, y, side):
     return (stub_x, stub_y), box_union(poly, metal)
 
 
-def place_row(canvas, leaves, devices, x0, y_centre, gate_side, lower_net, upper_net, gap=DEVICE_GAP):
-    """Place devices left to right, centred on y_centre, with two Metal2 buses."""
+@dataclass
+class Placed:
+    device: Device
+    geometry: object
+    dx: float
+    dy: float
+    activ: tuple
+
+
+def _place_devices(canvas, leaves, devices, x0, y_centre, gate_side, gap):
+    """Leaves left to right on one centre line, each with its gate bar.
+
+    Returns the placed devices, the gate stubs by device name and the
+    regions of every shape drawn.
+    """
     kinds = {device.leaf.device for device in devices}
     if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
         raise RowError(f"a row holds nmos or pmos devices only, one kind at a time; got {sorted(kinds)}")
-    result = RowResult()
-
-    # buses as far apart as the narrowest finger allows, to cut their coupling
-    narrowest = min(device.leaf.finger_w for device in devices)
-    offset = min(MAX_OFFSET, max(MIN_OFFSET, snap(narrowest / 2 - VIA_PAD / 2 - 0.0025)))
-    bus_y = {lower_net: snap(y_centre - offset), upper_net: snap(y_centre + offset)}
-    vias = {lower_net: [], upper_net: []}
-    regions = []
-    activs = []
+    if gate_side not in ("below", "above"):
+        raise RowError(f"gate side must be below or above, not {gate_side}")
+    placed, stubs, regions = [], {}, []
     x = x0
     for device in devices:
         geometry = leaves.mos(device.leaf)
-        width = geometry.activ[3] - geometry.activ[1]
-        if width < MIN_FINGER - 1e-9:
-            raise RowError(f"{device.name}: finger width {width:.3f} um is under {MIN_FINGER:.2f} um, "
-                           "too narrow for the two Metal2 buses")
         if len(device.strips) != len(geometry.strips):
             raise RowError(f"{device.name}: {len(device.strips)} strip nets for {len(geometry.strips)} strips")
         dx = snap(x - geometry.activ[0])
         dy = snap(y_centre - (geometry.activ[1] + geometry.activ[3]) / 2)
         canvas.place(leaves.cell(device.leaf), dx, dy)
         activ = (geometry.activ[0] + dx, geometry.activ[1] + dy, geometry.activ[2] + dx, geometry.activ[3] + dy)
-        activs.append(activ)
         regions.append(activ)
         regions.append(tuple(v + (dx if i % 2 == 0 else dy) for i, v in enumerate(geometry.extent)))
-
-        stub, bar = _gate_bar(canvas, geometry, dx, dy, gate_side)
-        result.stubs[device.name] = stub
+        stubs[device.name], bar = _gate_bar(canvas, geometry, dx, dy, gate_side)
         regions.append(bar)
-
-        for net, strip in zip(device.strips, geometry.strips):
-            if net not in bus_y:
-                raise RowError(f"{device.name}: strip net {net} is neither {lower_net} nor {upper_net}")
-            sx = snap(dx + (strip[0] + strip[2]) / 2)
-            pad = canvas.via(sx, bus_y[net], "Metal1")
-            vias[net].append(sx)
-            regions.append(pad)
+        placed.append(Placed(device, geometry, dx, dy, activ))
         x = activ[2] + gap
+    return placed, stubs, regions
 
-    # one pSD over a pmos row, so no notch opens between its devices (pSD.b)
-    if kinds == {"pmos"}:
-        row = box_union(*activs)
-        canvas.rect("pSD", row[0] - RULES["pSD.c"], row[1] - PSD_END, row[2] + RULES["pSD.c"], row[3] + PSD_END)
+
+def _psd_over_row(canvas, placed):
+    """One pSD over a pmos row, so no notch opens between its devices (pSD.b)."""
+    if placed[0].device.leaf.device != "pmos":
+        return
+    row = box_union(*(p.activ for p in placed))
+    canvas.rect("pSD", row[0] - RULES["pSD.c"], row[1] - PSD_END, row[2] + RULES["pSD.c"], row[3] + PSD_END)
+
+
+def place_row(canvas, leaves, devices, x0, y_centre, gate_side, lower_net, upper_net, gap=DEVICE_GAP):
+    """Place devices left to right, centred on y_centre, with two Metal2 buses."""
+    for device in devices:
+        if device.leaf.device in ("nmos", "pmos") and device.leaf.finger_w < MIN_FINGER - 1e-9:
+            raise RowError(f"{device.name}: finger width {device.leaf.finger_w:.3f} um is under "
+                           f"{MIN_FINGER:.2f} um, too narrow for the two Metal2 buses")
+        unknown = [net for net in device.strips if net not in (lower_net, upper_net)]
+        if unknown:
+            raise RowError(f"{device.name}: strip net {unknown[0]} is neither {lower_net} nor {upper_net}")
+    result = RowResult()
+    placed, result.stubs, regions = _place_devices(canvas, leaves, devices, x0, y_centre, gate_side, gap)
+
+    # buses as far apart as the narrowest finger allows, to cut their coupling
+    narrowest = min(device.leaf.finger_w for device in devices)
+    offset = min(MAX_OFFSET, max(MIN_OFFSET, snap(narrowest / 2 - VIA_PAD / 2 - 0.0025)))
+    bus_y = {lower_net: snap(y_centre - offset), upper_net: snap(y_centre + offset)}
+    vias = {lower_net: [], upper_net: []}
+    for p in placed:
+        for net, strip in zip(p.device.strips, p.geometry.strips):
+            sx = snap(p.dx + (strip[0] + strip[2]) / 2)
+            regions.append(canvas.via(sx, bus_y[net], "Metal1"))
+            vias[net].append(sx)
+    _psd_over_row(canvas, placed)
 
     for net, xs in vias.items():
         if xs:
             result.buses[net] = (min(xs) - VIA_PAD / 2, max(xs) + VIA_PAD / 2, bus_y[net])
     result.region = box_union(*regions)
-    result.activ = box_union(*activs)
+    result.activ = box_union(*(p.activ for p in placed))
     return result
 
 
@@ -182,43 +204,22 @@ def place_strapped_row(canvas, leaves, devices, x0, y_centre, gate_side, bus_net
     A device whose gate net is not in line_nets keeps a bare stub, for the
     caller to tie off.
     """
-    kinds = {device.leaf.device for device in devices}
-    if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
-        raise RowError(f"a row holds nmos or pmos devices only, one kind at a time; got {sorted(kinds)}")
-    if gate_side not in ("below", "above"):
-        raise RowError(f"gate side must be below or above, not {gate_side}")
-    result = StrappedRow()
-    regions, activs = [], []
-    placed = []
-    x = x0
     for device in devices:
-        geometry = leaves.mos(device.leaf)
-        if len(device.strips) != len(geometry.strips):
-            raise RowError(f"{device.name}: {len(device.strips)} strip nets for {len(geometry.strips)} strips")
         unknown = [net for net in device.strips if net not in bus_nets]
         if unknown:
             raise RowError(f"{device.name}: strip nets {sorted(set(unknown))} have no bus")
-        dx = snap(x - geometry.activ[0])
-        dy = snap(y_centre - (geometry.activ[1] + geometry.activ[3]) / 2)
-        canvas.place(leaves.cell(device.leaf), dx, dy)
-        activ = (geometry.activ[0] + dx, geometry.activ[1] + dy, geometry.activ[2] + dx, geometry.activ[3] + dy)
-        activs.append(activ)
-        regions.append(tuple(v + (dx if i % 2 == 0 else dy) for i, v in enumerate(geometry.extent)))
-        stub, bar = _gate_bar(canvas, geometry, dx, dy, gate_side)
-        result.stubs[device.name] = stub
-        regions.append(bar)
-        placed.append((device, geometry, dx, dy))
-        x = activ[2] + gap
-    row = box_union(*activs)
+    result = StrappedRow()
+    placed, result.stubs, regions = _place_devices(canvas, leaves, devices, x0, y_centre, gate_side, gap)
+    row = box_union(*(p.activ for p in placed))
 
     # strips out to the buses
     side = +1 if gate_side == "below" else -1
     edge = row[3] if side > 0 else row[1]
     levels = bus_levels(edge, side, bus_nets)
     vias = {net: [] for net in bus_nets}
-    for device, geometry, dx, dy in placed:
-        for net, strip in zip(device.strips, geometry.strips):
-            sx0, sy0, sx1, sy1 = strip[0] + dx, strip[1] + dy, strip[2] + dx, strip[3] + dy
+    for p in placed:
+        for net, strip in zip(p.device.strips, p.geometry.strips):
+            sx0, sy0, sx1, sy1 = strip[0] + p.dx, strip[1] + p.dy, strip[2] + p.dx, strip[3] + p.dy
             y = levels[net]
             if side > 0:
                 regions.append(canvas.rect("Metal1", sx0, sy1 - 0.01, sx1, y))
@@ -252,8 +253,7 @@ def place_strapped_row(canvas, leaves, devices, x0, y_centre, gate_side, bus_net
         result.lines[net] = line
         regions.append(canvas.wire_h("Metal2", line[0], line[1], y, LINE_WIDTH))
 
-    if kinds == {"pmos"}:
-        canvas.rect("pSD", row[0] - RULES["pSD.c"], row[1] - PSD_END, row[2] + RULES["pSD.c"], row[3] + PSD_END)
+    _psd_over_row(canvas, placed)
     result.region = box_union(*regions)
     result.activ = row
     return result
