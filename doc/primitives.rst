@@ -549,9 +549,10 @@ split at zero input exceeds 1e-4, when the split at GA = GB + 20 mV lies
 outside 0.05 to 0.3 in size or has the wrong sign, or when the two views
 differ by more than 1 %.
 
-The table below was written by ``make characterise TABLES=1`` on
-2026-12-20 from the working tree of this change (the layouts of the
-commit that adds this section).
+The table below was written on 2026-12-20 by
+``python -m sercaplayout.measure.matched`` with ``--table`` (the command
+that ``make characterise TABLES=1`` runs) from the layouts of commit
+40b1fc7.
 
 .. include:: generated/matched_dc.rst
 
@@ -560,8 +561,10 @@ corner. The nmos mirror loses about 6 % of its output current at 0.3 V,
 where the output cascode leaves saturation, and the pmos mirror loses
 about 2 % at 0.9 V for the same reason. The split of the pmos pair at
 20 mV is 0.1353 at tt, against 0.1357 from the pair's gm/Id of 13.57 per
-volt at its operating point (an op run by
-``tests/cases/matched/pair_gm.sp``). The extracted netlists give the
+volt at its operating point (an op run of
+``tests/cases/matched/pair_gm.sp``, which
+``tests/test_matched.py::test_pair_split_against_gm_over_id`` repeats
+with a 5 % bound). The extracted netlists give the
 same dc figures as the schematics, as expected, because extraction adds
 only capacitance.
 
