@@ -77,9 +77,10 @@ def cascode_mirror(name, params, leaves):
     the cascode row sits above with its gates on the VCAS line over it.
     Both rows keep the same palindromic finger order, so each side's
     mirror and cascode fingers share one centroid. Between the rows run
-    the buses: the mirror row's rail, NA and NB, then the cascode row's
-    NB, NA, OUT and IN. Metal3 verticals join NA on the left, NB on the
-    right, and the IN line to the IN bus on the far left.
+    the buses, from the bottom: the mirror row's rail, NA and NB, then
+    the cascode row's rail (with dummies only), NB, NA, OUT and IN.
+    Metal3 verticals join NA on the left, NB on the right, and the IN
+    line to the IN bus on the far left.
     """
     check(params)
     rail = params.rail
