@@ -5,7 +5,7 @@
 import pytest
 from conftest import BUILD, CASES, DESIGN, ROOT, built
 
-from sercaplayout import cells, design as designmod
+from sercaplayout import cells, design as designmod, leaves as leafmod
 from sercaplayout.layout import LeafLibrary
 from sercaplayout.measure import matched, ngspice
 from sercaplayout.primitives import cascode_mirror as mirror_mod
@@ -146,15 +146,9 @@ def device_centres(canvas, subckt, library):
     assert len(leaf_refs) == len(names)
     centres = {}
     for ref, name in zip(leaf_refs, names):
-        (x0, _), (x1, _) = ref.cell.bounding_box()
-        activ = library.mos(next(leaf for leaf in library_leaves(library) if leaf.name == ref.cell.name)).activ
+        activ = library.mos(leafmod.parse(ref.cell.name)).activ
         centres[name] = ref.origin[0] + (activ[0] + activ[2]) / 2
     return centres
-
-
-def library_leaves(library):
-    from sercaplayout import leaves as leafmod
-    return [leafmod.parse(name) for name in library.cells]
 
 
 @pytest.mark.parametrize("entry", entries("differential_pair"), ids=lambda e: e["name"])

@@ -5,9 +5,9 @@
 from sercaplayout.layout import grow
 from sercaplayout.primitives import guard_ring
 from sercaplayout.primitives.mos_row import VIA_PAD, extend
+from sercaplayout.primitives.transmission_gate import RING_MARGIN
 from sercaplayout.tech import snap
 
-RING_MARGIN = 0.40      # device and wiring shapes to the ring's inner edge
 JOIN_STEP   = 0.80      # row region to the first Metal3 join, and between joins
 
 
