@@ -13,7 +13,7 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: all venv cells floorplan coefficients test pytest rules klvs characterise tables signoff pending clean
+.PHONY: FORCE all venv cells floorplan coefficients test pytest rules klvs characterise tables signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells floorplan coefficients
@@ -25,8 +25,20 @@ $(VENV_DONE): pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# The stamp holds the design's path and a hash of its text. It is checked on
+# every run and rewritten only when either differs, so that naming another
+# design file remakes the rules and the cells whatever the file's age.
+DESIGN_STAMP := $(BUILD)/design.stamp
+
+$(DESIGN_STAMP): FORCE
+	@mkdir -p $(@D)
+	@{ echo "$(DESIGN)" && sha256sum < "$(DESIGN)"; } > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+FORCE:
+
 # leaf and cell rules follow the design file
-$(BUILD)/design.mk: $(DESIGN) $(LIBRARY_SOURCES) $(LEAF_SOURCES) | $(VENV_DONE)
+$(BUILD)/design.mk: $(DESIGN_STAMP) $(LIBRARY_SOURCES) $(LEAF_SOURCES) | $(VENV_DONE)
 	$(PY) -m sercaplayout.cli makefile $(DESIGN) --out $@
 
 ifeq ($(filter clean,$(MAKECMDGOALS)),)

@@ -73,9 +73,11 @@ a test cell may override any of them.
      - half-size dummies on both terminals
 
 A dummy has half the main width and half the fingers (at least one).
-Every finger must be at least 0.3 um wide and a multiple of 10 nm, or the
-kit's PCell draws no contacts, and at least 0.79 um wide, so that the two
-Metal2 buses fit over it.
+Every finger, the dummies' included, must be at least 0.3 um wide and a
+multiple of 10 nm, or the kit's PCell draws no contacts. A switch of one
+0.3 um finger therefore has no half-size dummy, and it is refused with a
+message that asks for more fingers or no dummies. Two fingers of 0.3 um
+take dummies of one 0.3 um finger.
 
 2.2 Layout
 ----------
@@ -83,8 +85,12 @@ Metal2 buses fit over it.
 The nmos devices form a row whose gates are contacted from below, and the
 pmos devices form a row above it whose gates are contacted from above.
 Each row holds the dummy on A, the main device and the dummy on B, from
-left to right. The source and drain strips reach two Metal2 buses that
-run over the row, as far apart as the narrowest finger allows. Each gate
+left to right. Where every finger is at least 0.79 um wide, the source
+and drain strips reach two Metal2 buses that run over the row, as far
+apart as the narrowest finger allows. Where any finger is narrower, both
+buses no longer fit over it, and every strip of both rows is strapped on
+Metal1 to A and B buses that run between the rows, A nearest to each
+row. The rows then stand 1.83 um further apart. Each gate
 bar reaches its clock line through a Metal1 stub. The clock lines run
 outside the rows, with the main device's line nearest, and end on the
 clock trunks. No clock shape overlaps the wiring of A or B on another
@@ -109,6 +115,23 @@ layouts of commit 73eab83.
 
 .. include:: generated/tgate_long_ron.rst
 
+The tables of the three narrow switches were written by
+``python -m sercaplayout.characterise CELL --table`` on 2026-12-20 from
+the layouts of the working tree that became commit COMMIT_NARROW.
+
+.. include:: generated/tgate_narrow_ron.rst
+
+.. include:: generated/tgate_narrow_dummies_ron.rst
+
+.. include:: generated/tgate_narrow_long_ron.rst
+
+The switch of one 0.3 um finger (tgate_narrow) has twice the
+on-resistance of the switch of two (tgate_narrow_dummies) at every
+corner, 83.9 against 42.0 kOhm at ss, as its half width predicts. With
+L 1 um (tgate_narrow_long) the largest on-resistance moves from mid-rail
+to between 0.87 V and 0.93 V, where the nmos is nearly off and the
+long pmos carries the current alone.
+
 Every switch is weakest near mid-rail, with its largest on-resistance
 between 0.60 V and 0.71 V at every corner. The single-finger
 switch (tgate_plain) gives 2.35 kOhm at tt and 5.24 kOhm at ss, within
@@ -121,8 +144,10 @@ settling budget at ss should therefore be drawn with wide fingers, or
 sized up by about 14 % when it is drawn with 1 um fingers.
 
 The coupling capacitances between the terminals and the clocks were read
-from the netlists extracted by ``signoff extract`` in the same run. They
-include wiring only, not the gate overlap of the devices.
+from the netlists extracted by ``signoff extract`` in the runs of the
+tables above. They include wiring only, not the gate overlap of the
+devices. The buses between the rows of a narrow switch run side by side,
+and their A to B coupling stays below that of tgate_dummies.
 
 .. list-table:: Extracted wiring coupling (fF)
    :header-rows: 1
@@ -151,6 +176,24 @@ include wiring only, not the gate overlap of the devices.
      - 0.31
      - 0.32
      - 1.00
+   * - tgate_narrow
+     - 0.23
+     - 0.25
+     - 0.03
+     - 0.01
+     - 0.18
+   * - tgate_narrow_dummies
+     - 0.88
+     - 0.43
+     - 0.09
+     - 0.06
+     - 0.32
+   * - tgate_narrow_long
+     - 0.98
+     - 0.60
+     - 0.20
+     - 0.11
+     - 0.41
 
 Each terminal couples more to one phase than to the other, by about
 0.5 fF in tgate_dummies. In the fully differential section both halves
@@ -587,6 +630,12 @@ layout rules (``make rules``, doc/rules.rst).
      - the same devices with one finger each and no dummies
    * - tgate_long
      - 4 um / 8 um, four fingers, L 0.2 um, with dummies
+   * - tgate_narrow
+     - one 0.3 um finger each, no dummies, strips strapped to buses between the rows
+   * - tgate_narrow_dummies
+     - two 0.3 um fingers each (0.6 um), with dummies of one 0.3 um finger
+   * - tgate_narrow_long
+     - as tgate_narrow_dummies with L 1 um
    * - nmos_ring
      - one nmos leaf (2 um, two fingers) in a ptap ring
    * - pmos_ring

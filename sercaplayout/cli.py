@@ -29,7 +29,7 @@ def cmd_makefile(args):
         name = entry["name"]
         gds = f"$(BUILD)/gds/{name}.gds"
         deps = " ".join(f"$(BUILD)/leaves/{leaf.name}.gds" for leaf in needed)
-        lines.append(f"{gds}: {deps} {args.design} $(LIBRARY_SOURCES) | $(VENV_DONE)")
+        lines.append(f"{gds}: {deps} $(DESIGN_STAMP) $(LIBRARY_SOURCES) | $(VENV_DONE)")
         lines.append(f"\t$(PY) -m sercaplayout.cli cell {args.design} {name} --build $(BUILD)")
         lines.append(f"$(BUILD)/spice/{name}.spice $(BUILD)/pins/{name}.json: {gds}")
         lines.append("")
@@ -37,7 +37,7 @@ def cmd_makefile(args):
     floorplan_leaves = floorplanmod.needed_leaves(design) if "floorplan" in design else []
     if floorplan_leaves:
         deps = " ".join(f"$(BUILD)/leaves/{leaf.name}.gds" for leaf in floorplan_leaves)
-        lines.append(f"$(BUILD)/floorplan.json: {deps} {args.design} $(LIBRARY_SOURCES) | $(VENV_DONE)")
+        lines.append(f"$(BUILD)/floorplan.json: {deps} $(DESIGN_STAMP) $(LIBRARY_SOURCES) | $(VENV_DONE)")
         lines.append(f"\t$(PY) -m sercaplayout.floorplan {args.design} --build $(BUILD) --json $@ "
                      "$(if $(TABLES),--table doc/generated/floorplan.rst)")
         lines.append("")

@@ -289,6 +289,11 @@ def read_run(run_dir, cell):
 # Deck run
 # ----------------------------------------------------------------------
 
+def deck_python():
+    """PYTHON_EXE where set; else this interpreter, whose environment holds klayout."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
 def run(cell, build, run_mode="flat", timeout=TIMEOUT):
     build = Path(build)
     layout = build / "gds" / f"{cell}.gds"
@@ -299,9 +304,9 @@ def run(cell, build, run_mode="flat", timeout=TIMEOUT):
     for path in (layout, spice):
         if not path.is_file():
             return Verdict(cell, False, f"no {path}; run make first")
-    python = os.environ.get("PYTHON_EXE")
-    if not python or shutil.which(python) is None:
-        return Verdict(cell, False, f"PYTHON_EXE ({python or 'not set'}) is no executable; the kit's deck runs under it")
+    python = deck_python()
+    if shutil.which(python) is None:
+        return Verdict(cell, False, f"{python} is no executable; the kit's deck runs under it")
     if shutil.which("klayout") is None:
         return Verdict(cell, False, "klayout is not on PATH; the kit's deck runs it")
     try:

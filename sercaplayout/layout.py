@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -11,6 +12,9 @@ from sercaplayout import tech
 from sercaplayout.tech import LAYERS, RULES, snap
 
 ROLES = ("supply", "signal", "clock", "summing", "top_plate", "guard")
+
+# Every GDS is written with this time in its header, so a rebuild is equal byte for byte.
+GDS_TIMESTAMP = datetime(2000, 1, 1)
 
 
 @dataclass
@@ -184,7 +188,7 @@ class Canvas:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_suffix(".gds.partial")
-        self.library().write_gds(str(partial))
+        self.library().write_gds(str(partial), timestamp=GDS_TIMESTAMP)
         partial.replace(path)
         return path
 

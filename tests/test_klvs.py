@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import shutil
+import sys
 import tempfile
 from pathlib import Path
 
@@ -194,20 +195,42 @@ def test_cdl_missing_top():
 # The kit's deck on a built cell
 # ----------------------------------------------------------------------
 
-def test_deck_on_built_cell(tmp_path):
+def staged_cell(tmp_path):
+    """Copies of the built cell, to keep a run apart from make klvs in build/klvs."""
     layout = BUILD / "gds" / f"{CELL}.gds"
     spice = BUILD / "spice" / f"{CELL}.spice"
     if not (layout.is_file() and spice.is_file()):
         pytest.fail(f"{layout} or {spice} is missing; run make in {ROOT} first")
-
-    # Copies keep this run apart from make klvs in build/klvs
     for path, folder in ((layout, "gds"), (spice, "spice")):
         (tmp_path / folder).mkdir()
         shutil.copy(path, tmp_path / folder)
+    return tmp_path
 
-    verdict = klvs.run(CELL, tmp_path)
+
+def test_deck_on_built_cell(tmp_path):
+    verdict = klvs.run(CELL, staged_cell(tmp_path))
     assert verdict.match, verdict.line()
     assert (tmp_path / "klvs" / CELL / f"{CELL}.lvsdb").is_file()
+
+
+def test_deck_without_python_exe(tmp_path, monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    verdict = klvs.run(CELL, staged_cell(tmp_path))
+    assert verdict.match, verdict.line()
+
+
+def test_deck_python_falls_back_to_this_interpreter(monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    assert klvs.deck_python() == sys.executable
+    monkeypatch.setenv("PYTHON_EXE", "/opt/other/python3")
+    assert klvs.deck_python() == "/opt/other/python3"
+
+
+def test_deck_python_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "nopython"))
+    verdict = klvs.run(CELL, staged_cell(tmp_path))
+    assert not verdict.match
+    assert "nopython is no executable" in verdict.line()
 
 
 def test_deck_sees_dummy_on_wrong_phase(tmp_path):

@@ -12,6 +12,7 @@ import pytest
 from conftest import BUILD, CASES, built, cell_names, finish, read_pins, start_module
 
 from sercaplayout import rules, tech
+from sercaplayout.layout import GDS_TIMESTAMP
 
 RULE_CASES = CASES / "rules"
 PARTS      = RULE_CASES / "parts"
@@ -71,7 +72,7 @@ def draw(name, case, build, reverse=False, top=None, pin_list=True):
 
     (build / "gds").mkdir(parents=True, exist_ok=True)
     (build / "pins").mkdir(parents=True, exist_ok=True)
-    library.write_gds(build / "gds" / f"{name}.gds")
+    library.write_gds(build / "gds" / f"{name}.gds", timestamp=GDS_TIMESTAMP)
     if pin_list:
         rings = case["rings"][::-1] if reverse else case["rings"]
         data = {"cell": name, "generator": "tests", "pins": [], "rings": rings, "arrays": []}

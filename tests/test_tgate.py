@@ -9,7 +9,8 @@ from conftest import BUILD, DESIGN, boxes_overlap, built, island_nets, read_pins
 
 from sercaplayout import design as designmod
 from sercaplayout.layout import LeafLibrary
-from sercaplayout.primitives.transmission_gate import PORTS, TgateParams, transmission_gate
+from sercaplayout.leaves import LeafError
+from sercaplayout.primitives.transmission_gate import PORTS, TgateParams, strapped, transmission_gate
 
 CLOCKS  = ("phi", "phi_b")
 SIGNALS = ("A", "B")
@@ -46,13 +47,38 @@ def test_no_dummies():
     assert len(params.all_leaves()) == 2
 
 
+@pytest.mark.parametrize("nmos_w, pmos_w, ng, narrow", [
+    (0.78, 4.0, 1, True), (4.0, 0.78, 1, True), (0.79, 0.79, 1, False), (1.56, 1.58, 2, True),
+    (0.3, 0.3, 1, True), (2.0, 4.0, 2, False)])
+def test_strapped_below_the_bus_finger(nmos_w, pmos_w, ng, narrow):
+    params = TgateParams(nmos_w=nmos_w, pmos_w=pmos_w, nmos_ng=ng, pmos_ng=ng, dummies=False)
+    assert strapped(params) is narrow
+
+
+@pytest.mark.parametrize("nmos_w, pmos_w", [(0.3, 2.0), (2.0, 0.3), (0.5, 2.0)])
+def test_dummy_the_kit_cannot_draw(nmos_w, pmos_w):
+    # half of a 0.3 um or 0.5 um finger is under the PCell's 0.3 um
+    params = TgateParams(nmos_w=nmos_w, pmos_w=pmos_w, nmos_ng=1, pmos_ng=1, dummies=True)
+    with pytest.raises(LeafError, match="half-size .* dummy .* use more fingers or no dummies"):
+        params.leaves()
+
+
 # ----------------------------------------------------------------------
 # Drawn in memory from the built leaves
 # ----------------------------------------------------------------------
 
-@pytest.fixture(scope="module", params=[True, False], ids=["dummies", "plain"])
+# the narrow sizes are those of the test cells tgate_narrow_dummies and tgate_narrow
+DRAWN = {
+    "dummies":        TgateParams(dummies=True),
+    "plain":          TgateParams(dummies=False),
+    "narrow_dummies": TgateParams(nmos_w=0.6, pmos_w=0.6, nmos_ng=2, pmos_ng=2, dummies=True),
+    "narrow_plain":   TgateParams(nmos_w=0.3, pmos_w=0.3, nmos_ng=1, pmos_ng=1, dummies=False),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(DRAWN))
 def drawn_tgate(request):
-    params = TgateParams(dummies=request.param)
+    params = DRAWN[request.param]
     canvas, subckt, regions = transmission_gate("tg", params, built_leaves(params))
     flat = canvas.cell.copy("tg_flat", deep_copy=True).flatten()
     return params, canvas, subckt, flat
@@ -126,4 +152,4 @@ def test_no_metal2_island_joins_clock_and_signal(name):
 
 def test_design_has_switch_cells():
     # an empty parameter list would skip the tests above without a word
-    assert "tgate_dummies" in tgate_cells()
+    assert {"tgate_dummies", "tgate_narrow", "tgate_narrow_dummies", "tgate_narrow_long"} <= set(tgate_cells())

@@ -83,7 +83,10 @@ def run():
 
     for other in [c for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         layout.delete_cell(other.cell_index())
-    layout.write(names["out"])
+    # no time in the header, so a rebuilt leaf is equal byte for byte
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(names["out"], options)
     print("LEAF OK " + names["cell"])
 
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from sercaplayout import leaves as leafmod
 from sercaplayout.layout import Canvas, box_union, grow
 from sercaplayout.primitives import guard_ring
-from sercaplayout.primitives.mos_row import VIA_PAD, Device, draw_bus, place_row
+from sercaplayout.primitives.mos_row import (MIN_FINGER, VIA_PAD, Device, draw_bus, place_row,
+                                             place_strapped_row, zone_height)
 from sercaplayout.spice import Subckt
 from sercaplayout.tech import RULES, snap
 
@@ -34,17 +35,35 @@ class TgateParams:
         main_p = leafmod.mos("pmos", self.pmos_w, self.l, self.pmos_ng)
         if not self.dummies:
             return main_n, main_p, None, None
-        dummy_n = leafmod.mos("nmos", self.nmos_w / 2, self.l, max(1, self.nmos_ng // 2))
-        dummy_p = leafmod.mos("pmos", self.pmos_w / 2, self.l, max(1, self.pmos_ng // 2))
+        dummy_n = _dummy("nmos", self.nmos_w, self.l, self.nmos_ng)
+        dummy_p = _dummy("pmos", self.pmos_w, self.l, self.pmos_ng)
         return main_n, main_p, dummy_n, dummy_p
 
     def all_leaves(self):
         return [leaf for leaf in self.leaves() if leaf is not None]
 
 
+def _dummy(device, w, l, ng):
+    try:
+        return leafmod.mos(device, w / 2, l, max(1, ng // 2))
+    except leafmod.LeafError as error:
+        raise leafmod.LeafError(f"the half-size {device} dummy of a {w} um switch over {ng} fingers "
+                                f"cannot be drawn ({error}); use more fingers or no dummies") from None
+
+
+def strapped(params):
+    """True where a finger is too narrow for the Metal2 buses over the row."""
+    return any(leaf.finger_w < MIN_FINGER - 1e-9 for leaf in params.all_leaves())
+
+
 def ring_row_gap(width=guard_ring.MIN_WIDTH):
     """Activ to Activ between the rows, for a ptap ring below and an ntap ring above."""
     return snap(2 * (RULES["Gat.c"] + RING_MARGIN + width) + RULES["NW.f"] + RULES["NW.e"] + 0.10)
+
+
+def strapped_row_gap(width=guard_ring.MIN_WIDTH):
+    """Activ to Activ between strapped rows, with the A and B buses of both rows between them."""
+    return snap(ring_row_gap(width) - 2 * RULES["Gat.c"] + 2 * zone_height(2))
 
 
 def ring_side_clearance(width=guard_ring.MIN_WIDTH):
@@ -62,9 +81,13 @@ def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
 
     The nmos row sits below with its gates contacted from below; the pmos
     row sits above with its gates contacted from above. The clock lines run
-    outside the rows, so no clock shape overlaps a terminal's wiring.
+    outside the rows, so no clock shape overlaps a terminal's wiring. The
+    A and B buses run over the fingers; where a finger is too narrow for
+    them, every strip is strapped on Metal1 to buses between the rows.
     """
-    row_gap = ring_row_gap() if row_gap is None else row_gap
+    narrow = strapped(params)
+    if row_gap is None:
+        row_gap = strapped_row_gap() if narrow else ring_row_gap()
     side_clearance = ring_side_clearance() if side_clearance is None else side_clearance
     main_n, main_p, dummy_n, dummy_p = params.leaves()
     canvas = Canvas(name)
@@ -81,9 +104,13 @@ def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
 
     n_finger = max(d.leaf.finger_w for d in n_devices)
     p_finger = max(d.leaf.finger_w for d in p_devices)
-    n_row = place_row(canvas, leaves, n_devices, 0.0, 0.0, "below", "A", "B")
     p_centre = snap(n_finger / 2 + row_gap + p_finger / 2)
-    p_row = place_row(canvas, leaves, p_devices, 0.0, p_centre, "above", "A", "B")
+    if narrow:
+        n_row = place_strapped_row(canvas, leaves, n_devices, 0.0, 0.0, "below", ["A", "B"], [])
+        p_row = place_strapped_row(canvas, leaves, p_devices, 0.0, p_centre, "above", ["A", "B"], [])
+    else:
+        n_row = place_row(canvas, leaves, n_devices, 0.0, 0.0, "below", "A", "B")
+        p_row = place_row(canvas, leaves, p_devices, 0.0, p_centre, "above", "A", "B")
 
     # netlist
     for device, bulk in [(d, "VSS") for d in n_devices] + [(d, "VDD") for d in p_devices]:

@@ -1,0 +1,21 @@
+# ----------------------------------------------------------------------
+# switch_a.toml  First of two designs that share one cell name
+# ----------------------------------------------------------------------
+
+kit  = "ihp-sg13g2"
+name = "switch_a"
+
+[[test_cell]]
+name   = "only_a"
+kind   = "mos_in_ring"
+device = "nmos"
+w      = 1.0
+l      = 0.13
+
+# same name as in switch_b.toml, other width
+[[test_cell]]
+name   = "shared"
+kind   = "mos_in_ring"
+device = "nmos"
+w      = 1.0
+l      = 0.13

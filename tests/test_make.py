@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------
+# test_make.py  Design switches and byte-equal rebuilds under make
+# ----------------------------------------------------------------------
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import time
+
+import pytest
+from conftest import CASES, ROOT
+
+MAKE_TIMEOUT = 600      # s, a whole cold build of the default design takes about 15 s
+CELL_RECIPE  = re.compile(r"-m sercaplayout\.cli cell \S+ (\S+) --build")
+
+
+def make(build, *arguments):
+    """make in the checkout with its own build folder; the cells that it built."""
+    # A make above pytest would hand its job server down through these.
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "-C", str(ROOT), "-j8", f"BUILD={build}", *arguments],
+                            env=env, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return sorted(CELL_RECIPE.findall(result.stdout))
+
+
+def spice_width(build, cell):
+    text = (build / "spice" / f"{cell}.spice").read_text()
+    return re.search(r" w=(\S+)", text).group(1)
+
+
+def aged(path, seconds):
+    """Set a file's modification time that many seconds into the past."""
+    stamp = time.time() - seconds
+    os.utime(path, (stamp, stamp))
+
+
+# ----------------------------------------------------------------------
+# Another design file, older than the build
+# ----------------------------------------------------------------------
+
+def test_design_switch_both_ways(tmp_path):
+    design_a, design_b = tmp_path / "switch_a.toml", tmp_path / "switch_b.toml"
+    shutil.copy(CASES / "make" / "switch_a.toml", design_a)
+    shutil.copy(CASES / "make" / "switch_b.toml", design_b)
+    build = tmp_path / "build"
+
+    aged(design_a, 100)
+    assert make(build, f"DESIGN={design_a}", "cells") == ["only_a", "shared"]
+    assert spice_width(build, "shared") == "1u"
+
+    # b is older than every file that the first run wrote
+    aged(design_b, 1000)
+    assert make(build, f"DESIGN={design_b}", "cells") == ["only_b", "shared"]
+    assert spice_width(build, "shared") == "2u"
+
+    aged(design_a, 2000)
+    assert make(build, f"DESIGN={design_a}", "cells") == ["only_a", "shared"]
+    assert spice_width(build, "shared") == "1u"
+    assert make(build, f"DESIGN={design_a}", "cells") == []
+
+
+def test_missing_design_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "-C", str(ROOT), f"BUILD={tmp_path}", f"DESIGN={tmp_path}/none.toml", "cells"],
+                            env=env, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+    assert result.returncode != 0
+    assert "none.toml" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Two cold builds of the default design
+# ----------------------------------------------------------------------
+
+def view_hashes(build):
+    hashes = {}
+    for folder in ("leaves", "gds", "spice", "pins"):
+        for path in sorted((build / folder).iterdir()):
+            hashes[f"{folder}/{path.name}"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return hashes
+
+
+def test_rebuild_is_byte_equal(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    make(first, "cells")
+    make(second, "cells")
+    hashes = view_hashes(first)
+    assert any(name.startswith("leaves/") for name in hashes) and any(name.startswith("gds/") for name in hashes)
+    assert hashes.keys() == view_hashes(second).keys()
+    differ = sorted(name for name, digest in view_hashes(second).items() if hashes[name] != digest)
+    assert differ == [], f"views that differ between two cold builds: {differ}"

@@ -22,7 +22,12 @@ Two commands do all set-up and work:
 | `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, builds the GDS, SPICE and pin views of every test cell of the default design under `build/`, runs the coefficient step (`build/coefficients.json`) and the section floorplan (`build/floorplan.json`) |
 | `make test` | builds as `make` does, runs the tests (pytest), runs the library's layout rules on every test cell, runs the kit's KLayout LVS on every test cell as a second LVS, measures the test cells over corners, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
-Both work with `make -j`. `make clean` removes `build/`. Within
+Both work with `make -j`. `make clean` removes `build/`. Another design
+file is built with `make DESIGN=designs/OTHER.toml`; `build/design.stamp`
+holds the path and a hash of the design last built, so a change of either
+remakes the rules and the cells, whatever the age of the file. Every GDS
+is written with a fixed header time, so two builds of one commit give
+byte-equal views. Within
 `make test`, `make rules` runs the device-under-array and guard-ring
 rules of `sercaplayout.rules` on every built cell (doc/rules.rst), and
 `make characterise` measures the on-resistance of every transmission
@@ -37,7 +42,8 @@ placement of every capacitor array.
 | tool | use |
 |---|---|
 | Python 3.11 with venv and pip | the library; PyPI gives gdstk, numpy, scipy, klayout and pytest |
-| KLayout (`klayout` on PATH) | draws the kit's PCell leaves, and runs the kit's DRC deck under `signoff` |
+| KLayout (`klayout` on PATH) | draws the kit's PCell leaves, runs the kit's DRC deck under `signoff` and the kit's LVS deck under `make klvs` |
+| `PYTHON_EXE` (optional) | the Python that runs the kit's LVS deck in `make klvs`; when it is unset, `.venv/bin/python` runs it, whose klayout module comes from PyPI |
 | Magic and netgen | extraction and LVS under `signoff` |
 | ngspice | benches under `signoff` |
 | the IHP SG13G2 kit under `PDK_ROOT` | `$PDK_ROOT/ihp-sg13g2`, with its KLayout PCells and Magic tech file |
