@@ -117,7 +117,7 @@ layouts of commit 73eab83.
 
 The tables of the three narrow switches were written by
 ``python -m sercaplayout.characterise CELL --table`` on 2026-12-20 from
-the layouts of the working tree that became commit COMMIT_NARROW.
+the layouts of the working tree that became commit a208ab7.
 
 .. include:: generated/tgate_narrow_ron.rst
 
