@@ -47,7 +47,8 @@ def _dummy(device, w, l, ng):
     try:
         return leafmod.mos(device, w / 2, l, max(1, ng // 2))
     except leafmod.LeafError as error:
-        raise leafmod.LeafError(f"the half-size {device} dummy of a {w} um switch over {ng} fingers "
+        fingers = "one finger" if ng == 1 else f"{ng} fingers"
+        raise leafmod.LeafError(f"the half-size {device} dummy of a {w} um switch of {fingers} "
                                 f"cannot be drawn ({error}); use more fingers or no dummies") from None
 
 
