@@ -12,16 +12,21 @@ import time
 import pytest
 from conftest import CASES, ROOT
 
-MAKE_TIMEOUT = 600      # s, a whole cold build of the default design takes about 15 s
+MAKE_TIMEOUT = 600      # s, a cold make -j of the default design takes about 32 s on 8 cores
 CELL_RECIPE  = re.compile(r"-m sercaplayout\.cli cell \S+ (\S+) --build")
 
 
-def make(build, *arguments):
-    """make in the checkout with its own build folder; the cells that it built."""
+def run_make(build, *arguments):
+    """make -j8 in the checkout with its own build folder."""
     # A make above pytest would hand its job server down through these.
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    result = subprocess.run(["make", "-C", str(ROOT), "-j8", f"BUILD={build}", *arguments],
-                            env=env, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+    return subprocess.run(["make", "-C", str(ROOT), "-j8", f"BUILD={build}", *arguments],
+                          env=env, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+
+
+def make(build, *arguments):
+    """A make run that must pass; the cells that it built."""
+    result = run_make(build, *arguments)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return sorted(CELL_RECIPE.findall(result.stdout))
 
@@ -63,9 +68,7 @@ def test_design_switch_both_ways(tmp_path):
 
 
 def test_missing_design_fails(tmp_path):
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    result = subprocess.run(["make", "-C", str(ROOT), f"BUILD={tmp_path}", f"DESIGN={tmp_path}/none.toml", "cells"],
-                            env=env, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+    result = run_make(tmp_path, f"DESIGN={tmp_path}/none.toml", "cells")
     assert result.returncode != 0
     assert "none.toml" in result.stderr
 
