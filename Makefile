@@ -13,10 +13,10 @@ VENV_DONE       := $(VENV)/.installed
 LEAF_SOURCES    := sercaplayout/leaves/__init__.py sercaplayout/leaves/pcell.py sercaplayout/tech.py
 LIBRARY_SOURCES := $(filter-out $(LEAF_SOURCES),$(wildcard sercaplayout/*.py sercaplayout/*/*.py))
 
-.PHONY: FORCE all venv cells floorplan coefficients test pytest rules klvs characterise tables signoff pending clean
+.PHONY: FORCE all venv cells floorplan coefficients schematics test pytest rules klvs characterise tables signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells floorplan coefficients
+all: cells floorplan coefficients schematics
 
 venv: $(VENV_DONE)
 
@@ -56,13 +56,21 @@ coefficients: $(BUILD)/coefficients.json
 $(BUILD)/coefficients.json: sercaplayout/coefficients.py tests/fixtures/printed_coefficients.toml | $(VENV_DONE)
 	$(PY) -m sercaplayout.coefficients --json $@
 
+# OTA and section netlists, sizes substituted from the design file
+SCHEMATICS := $(BUILD)/spice/ota.spice $(BUILD)/spice/allpass_section.spice
+
+schematics: $(SCHEMATICS)
+
+$(SCHEMATICS) &: $(wildcard schematics/*.spice) $(DESIGN_STAMP) $(LIBRARY_SOURCES) | $(VENV_DONE)
+	$(PY) -m sercaplayout.schematic $(DESIGN) --out $(BUILD)/spice
+
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
 test: pytest rules klvs characterise signoff pending
 
-pytest: cells floorplan coefficients
+pytest: cells floorplan coefficients schematics
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "==== stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -95,7 +103,7 @@ tables:
 	$(MAKE) floorplan TABLES=1
 	$(PY) -m sercaplayout.cli placement $(DESIGN) main cmfb --out doc/generated/array_placement.rst
 
-signoff: cells | pytest
+signoff: cells schematics | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \
 	echo "==== stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

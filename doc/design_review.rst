@@ -39,10 +39,14 @@ guard_ring_closed), ``make rules`` runs them on every test cell, and the
 planted fault guard_gap is caught by them in ``signoff run``. The
 coefficient step (``sercaplayout.coefficients``) and the capratio bench
 exist, and the capacitor_ratio row is met on the extracted arrays. CI
-(``.ci/run``) prints the time of each stage. There is no OTA, section,
-clock crossing rule or section bench yet. Each of them stands in the
-project's pending list with the step that builds it, which is why most
-covering tests or runs below are still to come.
+(``.ci/run``) prints the time of each stage. Step 4 has added the OTA with
+its bias, CMFB, reset register and power-down, and the section's network
+around it, as schematics (doc/ota.rst). The supply_current, startup and
+powerdown_current rows and the OTA's own rows are judged on the schematic
+by the benches ota_gain, ota_step, response (supply current only), pd and
+startup. There is no layout of the OTA or the section, no clock crossing
+rule and no response, thd, noise or mc bench yet. Each of them stands in
+the project's pending list with the step that builds it.
 
 2. Findings of the first review
 ===============================
@@ -64,7 +68,7 @@ The findings of the first review are listed below in the project's words.
      - A plain folded cascode reaches only 46 to 50 dB with the kit's nmos (gm/gds 17 to 33). At a gain of 300 the pole falls to about 0.6395 and coefficient_error lies well above the specification's limit of 1.0.
      - Cascodes regulated by single-transistor boosters, with a gain window of 58 to 70 dB at every corner and output level (sections 3 and 4.3).
      - OTA ac bench at tt, ff and ss with the output at 0.45, 0.6 and 0.75 V.
-     - Not covered yet. Step 4 adds it.
+     - Covered on the schematic. The ota_gain bench (``benches/ota_gain.sp``) holds the rows ota_gain_min (58 dB) and ota_gain_max (70 dB) at tt, ff and ss with the outputs at 0.6 V and apart at 0.45 and 0.75 V (doc/ota.rst, section 3). The layout half waits for step 6.
    * - R2
      - high
      - The ratio 9/14 lies on the upper edge of the coefficient window (0.641517 to 0.642857), and every femtofarad of upward coupling raises k by 1.2e-4. The capacitor ratio row, judged at 1 %, cannot resolve a shift of 0.05 %.
@@ -76,7 +80,7 @@ The findings of the first review are listed below in the project's words.
      - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
      - The CMFB capacitors sit in an array of their own with their own unit, whose side the patch halves. The fault is tried on the schematic first and is listed as a miss if it escapes. The reset is never weakened (sections 4.2, 4.5 and 7.4).
      - Startup bench at three corners with the CMFB capacitors at full, half and quarter size.
-     - Not covered yet. Step 4 adds the startup bench. The CMFB array exists with its own 10 um unit (test cell cmfb_array), so the patch can halve that side to 5 um, which the cmim leaf check still accepts.
+     - Covered on the schematic, and the fault escapes as foreseen. The startup bench runs every case with the CMFB unit side as drawn, scaled by 1/sqrt(2) and by 1/2, and records settle_us, settle_us_half and settle_us_quarter. The planted fault cmfb_quarter (the unit side halved to 5 um) is not caught by the start-up row, so it stands as the listed miss allpass:faults:cmfb_quarter with the three measured times (doc/ota.rst, section 3).
    * - R4
      - high
      - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.
@@ -88,7 +92,7 @@ The findings of the first review are listed below in the project's words.
      - In power-down an ungated start-up branch draws tens of microamperes into the clamps. Long nmos devices below gates pulled to their off rails still leak 22 nA/um at ff and 85 C, which gives 0.7 to 0.9 uA in all.
      - PD gates the start-up branch. A series switch cuts every branch from VDD to ground, and the cut branches use short nmos (sections 2 and 4.4).
      - pd bench on the schematic at three corners, at 27 C and 85 C, with the current of each device listed.
-     - Not covered yet. Step 4 adds it.
+     - Covered on the schematic. The pd bench (``benches/pd.sp``, post script ``sercaplayout.measure.powerdown``) holds powerdown_current at tt, ff and ss and the stretch row at 85 C, and lists each device's current (doc/ota.rst, section 3).
    * - R6
      - high
      - Sign-off on two cores was estimated at 73 to 115 CPU-minutes, or 42 to 63 minutes with the build, against the specification's 60 minutes.
@@ -100,7 +104,7 @@ The findings of the first review are listed below in the project's words.
      - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.
      - The row is judged per side at VCMO and stated so in the datasheet. Signal switches gated by PD keep the state, and a differential start-up figure is taken with 0.2 V held through power-down (sections 4.4 and 7.2).
      - Startup bench with the 0.2 V differential case, and a hand check of the decay.
-     - Bench not built yet. Steps 4 and 6 add it. The hand check gives 11.5 periods here (section 4).
+     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 5), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay.
    * - R8
      - medium
      - Noise injected at VCMI or VCMO is common mode and cancels. Noise injected at the input passes the all-pass unchanged, so the bench would measure its own stimulus.
@@ -124,7 +128,7 @@ The findings of the first review are listed below in the project's words.
      - Doubling only the tail mirror gives 140 uA and passes the supply current row. Doubling the nmos sink mirror is undone by the CMFB.
      - The bias_mirror_double patch doubles the common pmos master mirror that feeds every pmos source (sections 4.4 and 7.4).
      - The fault run, and a recorded schematic run of the tail-only variant.
-     - Not covered yet. Step 4 adds both.
+     - Covered on the schematic. The fault bias_mirror_double (the master mirror's diode halved) is caught by supply_current/schematic. The tail-only variant is recorded in doc/ota.rst, section 3.3.
    * - R12
      - medium
      - trnoise with an NT of 0.5, 1 or 2 ns aborts with "timestep too small" at the first 1 ns phase edge, and a voided run fails the check.
@@ -136,7 +140,7 @@ The findings of the first review are listed below in the project's words.
      - During the two-period CMFB reset the common-mode loop is open and the outputs drift towards a rail.
      - The outputs are held at VCMO during the reset (section 4.5).
      - Startup bench reading both outputs every half period from release.
-     - Not covered yet. Steps 4 and 6 add it. Case S1 bears on this fix.
+     - Covered on the schematic. During the reset each output is held at its own section input, which is VCMO in the VCMO case, and each summing node at VCMI (the fix of case S1). The startup bench reads both outputs every half period from release.
    * - R14
      - low
      - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.
@@ -147,13 +151,12 @@ The findings of the first review are listed below in the project's words.
 3. Cases of the second review
 =============================
 
-The three cases of the second review are listed below. None of them is
-built yet, and each stands in the pending list as
-sercaplayout:case:startup_input, sercaplayout:case:bias_restart and
-sercaplayout:case:flicker_noise. The plan does not yet carry a fix for any
-of them. The rule column states what the future bench must hold. Where a
+The three cases of the second review are listed below. S1 and S2 are
+built into the startup bench. S3 is not built yet and stands in the
+pending list as sercaplayout:case:flicker_noise. The plan does not yet
+carry a fix for any of them. The rule column states what the future bench must hold. Where a
 case suggests a fix, that fix is one way to meet the rule. The numbers of
-each case were checked here only by hand arithmetic (section 4).
+each case were checked here only by hand arithmetic (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +171,51 @@ each case were checked here only by hand arithmetic (section 4).
      - The state kept for a 0.2 V differential input through power-down is thrown away, because the reset of R13 holds both outputs at VCMO until two periods after release. Each side then starts 0.1 V away from its steady value and decays by k per period. The start-up row at zero input does not see this slower case.
      - settle_us is the worse of two starts, one at zero input and one with a 0.2 V differential input changed during power-down. The reset must not discard the kept state in a way that costs start-up time. One way is to tie each output to its own input during the reset instead of to VCMO.
      - 0.1 V decaying by 0.643 per period falls below 5 mV after 6.8 periods, so about 7 periods. With the two reset periods before them this gives about 9 periods, or 9 us at the 1 us period, as the case states.
-     - Not built yet. Steps 4 and 6 add it to the startup bench.
+     - Built. The reset ties each output to its own section input and each summing node to VCMI, so the capacitors hold the steady state of the held input. The startup bench's held case applies 0.2 V during power-down, and settle_us is the worse of both cases.
    * - S2
      - A bias that never restarts after release can still pass settle_us, because the start-up row judges only whether the outputs stay within 1 % of their steady values.
      - The startup bench must show the section working after release. Five microseconds after release the input is stepped by 0.2 V, and the next samples must follow the charge equation, with a first output change of -k times the step.
      - The first output change is -0.129 V for a 0.2 V step. The next sample lies 0.011 V below the level before the step.
-     - Not built yet. Steps 4 and 6 add it to the startup bench.
+     - Built. The startup bench steps the input by 0.2 V 5 us after release, and settle_us is replaced by the whole record when the first output change lies more than 10 % from -k times the step. The ratios measured are listed in doc/ota.rst, section 3.
    * - S3
      - OTA flicker noise is slow, so the same value reaches the section in both phases and sees a gain of 6.4 at dc. White sources drawn apart in each half period see only 2.3, so they understate the flicker part about threefold. With 20 uV of flicker noise at the OTA input and 130 uV from everything else, the bench would report 138 uV and pass the specification's stretch limit of 150 uV, while the output noise is about 182 uV.
      - OTA flicker noise must not be injected as white noise. Its input-referred spectrum is weighted by the section's noise transfer (6.4 at dc) from a stated lower frequency and added in power to output_uvrms.
      - 32/5 = 6.4 and 2.30 come out, a ratio of 2.78. With the case's 20 uV of flicker noise at the OTA input and 130 uV from everything else, the white sources give the square root of 130^2 + (2.30 x 20)^2, or 138 uV, and the true figure is the square root of 130^2 + (6.4 x 20)^2, or 182 uV.
      - Not built yet. Step 8 adds it to the noise bench.
 
-4. Hand arithmetic
+4. Review of the OTA booster change
+===================================
+
+The change of the plan to replica-biased single-transistor boosters was
+reviewed by one reviewer who had no part in it. The findings are listed
+below in the project's words, with the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covering test or run, and status
+   * - B1
+     - high
+     - In power-down the replica's target falls to ground with the core, so a pmos replica conducts fully into its diode node, which power-down pulls down, and a floating folding node turns each pmos booster on into its pulled-down cascode gate. Boosters and replicas then draw about 6 to 10 uA in all, against the 1 uA row.
+     - Every pmos booster and pmos replica has a series switch of its own at its source, no pull completes a path from VDD to ground, and the target resistor has its own switch (section 4.4).
+     - Covered on the schematic. The pd bench lists every device's current at each corner and at 85 C, and ``tests/test_schematic.py::test_boosters_have_their_own_source_switch`` holds the switches in the netlist. powerdown_current is met at tt, ff and ss (doc/ota.rst, section 3).
+   * - B2
+     - high
+     - With the CMFB reset holding both outputs at VCMO while the signal switches run, a 0.2 V differential input held through power-down restarts from a zero state and needs about 9 us, so any held input above about 40 mV fails the 5 us row. This is case S1 of the second review.
+     - During the reset the outputs are held at levels from which the section starts within the limit with a held or changed input, and settle_us is the worse of the VCMO and held-input cases (sections 4.5 and 7.2).
+     - Covered on the schematic. Each output is tied to its own section input and each summing node to VCMI during the reset, and the startup bench's held case applies 0.2 V during power-down (doc/ota.rst, sections 1.3 and 3).
+   * - B3
+     - medium
+     - The nmos booster of each pmos cascode, with its source at ground, has about 0.95 V between gate and source and its drain at 0.30 to 0.35 V, so it sits in triode with a gm/gds near 1, gives almost no boost and draws several times its planned current.
+     - The booster's source is raised on a matched level, with the replica's drain at the booster's drain level, or a folded booster with a pmos input is used (section 4.3).
+     - Covered on the schematic. A raised source alone was found not to be enough, because the saturation of this booster depends on its gate and drain levels, which the cascode sets. The booster is the shortest nmos of the kit on a shared rppd level, and the pmos cascodes are wide, in their own wells, so that the booster is saturated. The row ota_booster_margin holds every booster's drain-source voltage above saturation at every corner and output level, and the ota_gain bench prints each booster's gm/gds and region at the level of least gain (doc/ota.rst, section 3). A pmos common-source booster with its gate on the cascode source was tried first and carried 1 to 180 nA, too little to be fast.
+
+5. Hand arithmetic
 ==================
 
 The numbers below were worked by hand in a scratch Python session from the

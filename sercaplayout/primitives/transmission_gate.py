@@ -77,6 +77,29 @@ def _strip_nets(leaf, net_a, net_b):
     return [net_a if i % 2 == 0 else net_b for i in range(count)]
 
 
+def _devices(params):
+    """nmos and pmos rows, left to right: dummy on A, main switch, dummy on B."""
+    main_n, main_p, dummy_n, dummy_p = params.leaves()
+    n_devices = [Device("n", main_n, "phi", _strip_nets(main_n, "A", "B"))]
+    p_devices = [Device("p", main_p, "phi_b", _strip_nets(main_p, "A", "B"))]
+    if params.dummies:
+        n_devices = ([Device("dna", dummy_n, "phi_b", _strip_nets(dummy_n, "A", "A"))] + n_devices +
+                     [Device("dnb", dummy_n, "phi_b", _strip_nets(dummy_n, "B", "B"))])
+        p_devices = ([Device("dpa", dummy_p, "phi", _strip_nets(dummy_p, "A", "A"))] + p_devices +
+                     [Device("dpb", dummy_p, "phi", _strip_nets(dummy_p, "B", "B"))])
+    return n_devices, p_devices
+
+
+def switch_netlist(name, params):
+    """Subcircuit of one transmission gate, the same for the layout and a schematic."""
+    subckt = Subckt(name, list(PORTS))
+    n_devices, p_devices = _devices(params)
+    for device, bulk in [(d, "VSS") for d in n_devices] + [(d, "VDD") for d in p_devices]:
+        nets = device.strips
+        subckt.mos(device.name, device.leaf, nets[1], device.gate, nets[0], bulk)
+    return subckt
+
+
 def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
     """Layout, subcircuit and ring regions of one transmission gate.
 
@@ -90,18 +113,8 @@ def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
     if row_gap is None:
         row_gap = strapped_row_gap() if narrow else ring_row_gap()
     side_clearance = ring_side_clearance() if side_clearance is None else side_clearance
-    main_n, main_p, dummy_n, dummy_p = params.leaves()
     canvas = Canvas(name)
-    subckt = Subckt(name, list(PORTS))
-
-    # devices, left to right: dummy on A, main switch, dummy on B
-    n_devices = [Device("n", main_n, "phi", _strip_nets(main_n, "A", "B"))]
-    p_devices = [Device("p", main_p, "phi_b", _strip_nets(main_p, "A", "B"))]
-    if params.dummies:
-        n_devices = ([Device("dna", dummy_n, "phi_b", _strip_nets(dummy_n, "A", "A"))] + n_devices +
-                     [Device("dnb", dummy_n, "phi_b", _strip_nets(dummy_n, "B", "B"))])
-        p_devices = ([Device("dpa", dummy_p, "phi", _strip_nets(dummy_p, "A", "A"))] + p_devices +
-                     [Device("dpb", dummy_p, "phi", _strip_nets(dummy_p, "B", "B"))])
+    n_devices, p_devices = _devices(params)
 
     n_finger = max(d.leaf.finger_w for d in n_devices)
     p_finger = max(d.leaf.finger_w for d in p_devices)
@@ -113,10 +126,7 @@ def transmission_gate(name, params, leaves, row_gap=None, side_clearance=None):
         n_row = place_row(canvas, leaves, n_devices, 0.0, 0.0, "below", "A", "B")
         p_row = place_row(canvas, leaves, p_devices, 0.0, p_centre, "above", "A", "B")
 
-    # netlist
-    for device, bulk in [(d, "VSS") for d in n_devices] + [(d, "VDD") for d in p_devices]:
-        nets = device.strips
-        subckt.mos(device.name, device.leaf, nets[1], device.gate, nets[0], bulk)
+    subckt = switch_netlist(name, params)
 
     # outer vertical wires: A and phi on the left, B and phi_b on the right
     left = min(n_row.region[0], p_row.region[0])

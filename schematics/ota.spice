@@ -1,0 +1,182 @@
+* ----------------------------------------------------------------------
+* ota.spice  Folded-cascode OTA with boosters, bias, CMFB and power-down
+* ----------------------------------------------------------------------
+* Sizes in double braces are substituted from the design file at build
+* time by sercaplayout.schematic; widths are totals over all fingers.
+
+* ----------------------------------------------------------------------
+* Latch cleared by pd: transparent while clk is high
+* ----------------------------------------------------------------------
+.subckt ota_latch d q clk clk_b pd VDD VSS
+XMin_n  d   clk   a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMin_p  d   clk_b a   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMinv_n ab  a     VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMinv_p ab  a     VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+* q = nor(ab, pd)
+XMnor_a q   ab    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMnor_b q   pd    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMnor_c nq  pd    VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMnor_d q   ab    nq  VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMfb_n  q   clk_b a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMfb_p  q   clk   a   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+.ends ota_latch
+
+* ----------------------------------------------------------------------
+* Phase gated by pd: g = phase and not pd, g_b its complement
+* ----------------------------------------------------------------------
+.subckt ota_gate phase phase_b pd pd_b g g_b VDD VSS
+* g_b = nand(phase, pd_b); the pd_b device sits at the rail
+XMna_p1 g_b phase VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMna_p2 g_b pd_b  VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMna_n1 g_b phase na  VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMna_n2 na  pd_b  VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+* g = nor(phase_b, pd); the pd device sits at the rail
+XMno_p1 no  pd      VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMno_p2 g   phase_b no  VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMno_n1 g   phase_b VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMno_n2 g   pd      VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+.ends ota_gate
+
+* ----------------------------------------------------------------------
+* Small CMFB and reset switch
+* ----------------------------------------------------------------------
+.subckt ota_switch a b on on_b VDD VSS
+XMn a on   b VSS sg13_lv_nmos w={{ota.switch_n.w}}u l={{ota.switch_n.l}}u ng=1
+XMp a on_b b VDD sg13_lv_pmos w={{ota.switch_p.w}}u l={{ota.switch_p.l}}u ng=1
+.ends ota_switch
+
+* ----------------------------------------------------------------------
+* OTA, bias, CMFB, reset register and phase gating
+* ----------------------------------------------------------------------
+.subckt ota inp inn outp outn holdp holdn VCMI VCMO phi1 phi1_b phi2 phi2_b pd ph1 ph1_b ph2 ph2_b VDD VSS
+* the start-up bench scales the CMFB unit side by alterparam
+.param cmfb_scale=1
+
+* power-down control
+XMpd_n  pd_b pd VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMpd_p  pd_b pd VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XG1 phi1 phi1_b pd pd_b ph1 ph1_b VDD VSS ota_gate
+XG2 phi2 phi2_b pd pd_b ph2 ph2_b VDD VSS ota_gate
+
+* switched supply of the bias, tail and cascode sources
+XMsw_a  vdda pd VDD VDD sg13_lv_pmos w={{ota.rail_switch.w}}u l={{ota.rail_switch.l}}u ng={{ota.rail_switch.ng}}
+
+* constant-gm core
+XMc_p1  vbc  vbc  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.core.p_m}}
+XMc_p2  na   vbc  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.core.p_m}}
+XMc_n1  na   na   nc1  VSS  sg13_lv_nmos w={{ota.core.n_w}}u l={{ota.core.n_l}}u ng=1 m=1
+XMc_n2  vbc  na   nr   VSS  sg13_lv_nmos w={{ota.core.n_w}}u l={{ota.core.n_l}}u ng=1 m={{ota.core.k}}
+XRc     nr   nc2  VSS rppd w={{ota.core.r_w}}u l={{ota.core.r_l}}u b=0
+XMc_s1  nc1  pd_b VSS VSS sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMc_s2  nc2  pd_b VSS VSS sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+
+* start-up: st is high while the core carries no current
+XMst_p  st   VSS  vdda vdda sg13_lv_pmos w={{ota.startup.p_w}}u l={{ota.startup.p_l}}u ng=1
+XMst_n  st   na   VSS  VSS  sg13_lv_nmos w={{ota.startup.n_w}}u l={{ota.startup.n_l}}u ng=1
+XMst_k  vbc  st   na   VSS  sg13_lv_nmos w={{ota.startup.kick_w}}u l={{ota.startup.kick_l}}u ng=1
+XMst_pd st   pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+
+* common pmos master mirror
+XMm_n   vbp  na   nm   VSS  sg13_lv_nmos w={{ota.core.n_w}}u l={{ota.core.n_l}}u ng=1 m={{ota.master.n_m}}
+XMm_s   nm   pd_b VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMm_p   vbp  vbp  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.master.p_m}}
+
+* booster targets from the core's current
+XMt_f   vtf  vbc  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m=1
+XRt_f   vtf  VSS  VSS rppd w={{ota.target.r_w}}u l={{ota.target.fold_l}}u b=0
+XMsw_t  vdt  pd   VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XRt_s   vdt  vts  VSS rppd w={{ota.target.r_w}}u l={{ota.target.cas_l}}u b=0
+XMt_s   vts  na   nts  VSS  sg13_lv_nmos w={{ota.core.n_w}}u l={{ota.core.n_l}}u ng=1 m=1
+XMt_sw  nts  pd_b VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+
+* sink bias for the CMFB
+XMb_p   vbn  vbp  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m=1
+XMb_n   vbn  vbn  VSS  VSS  sg13_lv_nmos w={{ota.unit_n.w}}u l={{ota.unit_n.l}}u ng={{ota.unit_n.ng}} m=1
+
+* input pair and tail
+XMtail  tail vbp  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.tail.m}}
+XMin_p  fn   inp  tail vdda sg13_lv_pmos w={{ota.pair.w}}u l={{ota.pair.l}}u ng={{ota.pair.ng}}
+XMin_n  fp   inn  tail vdda sg13_lv_pmos w={{ota.pair.w}}u l={{ota.pair.l}}u ng={{ota.pair.ng}}
+
+* sinks, controlled by the CMFB
+XMsk_p  fp   vctl VSS  VSS  sg13_lv_nmos w={{ota.unit_n.w}}u l={{ota.unit_n.l}}u ng={{ota.unit_n.ng}} m={{ota.sink.m}}
+XMsk_n  fn   vctl VSS  VSS  sg13_lv_nmos w={{ota.unit_n.w}}u l={{ota.unit_n.l}}u ng={{ota.unit_n.ng}} m={{ota.sink.m}}
+
+* cascodes; each pmos cascode sits in its own well, tied to its source
+XMcn_p  outp gnp  fp   VSS  sg13_lv_nmos w={{ota.ncas.w}}u l={{ota.ncas.l}}u ng={{ota.ncas.ng}}
+XMcn_n  outn gnn  fn   VSS  sg13_lv_nmos w={{ota.ncas.w}}u l={{ota.ncas.l}}u ng={{ota.ncas.ng}}
+XMsr_p  spp  vbp  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.source.m}}
+XMsr_n  spn  vbp  vdda vdda sg13_lv_pmos w={{ota.unit_p.w}}u l={{ota.unit_p.l}}u ng={{ota.unit_p.ng}} m={{ota.source.m}}
+XMcp_p  outp gpp  spp  spp  sg13_lv_pmos w={{ota.pcas.w}}u l={{ota.pcas.l}}u ng={{ota.pcas.ng}}
+XMcp_n  outn gpn  spn  spn  sg13_lv_pmos w={{ota.pcas.w}}u l={{ota.pcas.l}}u ng={{ota.pcas.ng}}
+
+* boosters of the nmos cascodes: pmos, gate on the folding node
+XMsw_a1 sa1  pd   VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMsw_a2 sa2  pd   VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMba_p  gnp  fp   sa1  VDD  sg13_lv_pmos w={{ota.boost_a.w}}u l={{ota.boost_a.l}}u ng=1
+XMba_n  gnn  fn   sa2  VDD  sg13_lv_pmos w={{ota.boost_a.w}}u l={{ota.boost_a.l}}u ng=1
+XMla_p  gnp  gla  VSS  VSS  sg13_lv_nmos w={{ota.load_a.w}}u l={{ota.load_a.l}}u ng=1
+XMla_n  gnn  gla  VSS  VSS  sg13_lv_nmos w={{ota.load_a.w}}u l={{ota.load_a.l}}u ng=1
+
+* replica of booster a: gate at the folding-node target
+XMsw_a0 sa0  pd   VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMra    gla  vtf  sa0  VDD  sg13_lv_pmos w={{ota.boost_a.w}}u l={{ota.boost_a.l}}u ng=1
+XMla_0  gla  gla  VSS  VSS  sg13_lv_nmos w={{ota.load_a.w}}u l={{ota.load_a.l}}u ng=1
+
+* boosters of the pmos cascodes: nmos on a raised source level
+XMbb_p  gpp  spp  bsb  VSS  sg13_lv_nmos w={{ota.boost_b.w}}u l={{ota.boost_b.l}}u ng=1
+XMbb_n  gpn  spn  bsb  VSS  sg13_lv_nmos w={{ota.boost_b.w}}u l={{ota.boost_b.l}}u ng=1
+XRbb    bsb  VSS  VSS rppd w={{ota.level_b.r_w}}u l={{ota.level_b.shared_l}}u b=0
+XMsw_b  vdb  pd   VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMlb_p  gpp  glb  vdb  vdb  sg13_lv_pmos w={{ota.load_b.w}}u l={{ota.load_b.l}}u ng=1
+XMlb_n  gpn  glb  vdb  vdb  sg13_lv_pmos w={{ota.load_b.w}}u l={{ota.load_b.l}}u ng=1
+
+* replica of booster b: gate at the cascode-source target
+XMrb    glb  vts  rsb  VSS  sg13_lv_nmos w={{ota.boost_b.w}}u l={{ota.boost_b.l}}u ng=1
+XRrb    rsb  VSS  VSS rppd w={{ota.level_b.r_w}}u l={{ota.level_b.replica_l}}u b=0
+XMlb_0  glb  glb  vdb  vdb  sg13_lv_pmos w={{ota.load_b.w}}u l={{ota.load_b.l}}u ng=1
+
+* gate pulls to the off rails in power-down
+XMpu_bp vbp  pd_b VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMpu_bc vbc  pd_b VDD  VDD  sg13_lv_pmos w={{ota.pull_p.w}}u l={{ota.pull_p.l}}u ng=1
+XMpd_na na   pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_bn vbn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_tf vtf  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_ts vts  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_gp gnp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_gn gnn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_la gla  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_qp gpp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+XMpd_qn gpn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
+
+* reset register: two stages, q2 rises two periods after release
+XL1 pd_b m1 phi1 phi1_b pd VDD VSS ota_latch
+XL2 m1   q1 phi2 phi2_b pd VDD VSS ota_latch
+XL3 q1   m2 phi1 phi1_b pd VDD VSS ota_latch
+XL4 m2   q2 phi2 phi2_b pd VDD VSS ota_latch
+XMrs_n  rst  q2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMrs_p  rst  q2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+
+* switched-capacitor CMFB: Cc senses, Cs refreshes towards VCMO - vbn in phi2
+XCc_p   vctl outp cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cc}}
+XCc_n   vctl outn cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cc}}
+XCs_p   csp_t csp_b cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cs}}
+XCs_n   csn_t csn_b cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cs}}
+XS1 csp_b VCMO ph2 ph2_b VDD VSS ota_switch
+XS2 csp_t vbn  ph2 ph2_b VDD VSS ota_switch
+XS3 csp_b outp ph1 ph1_b VDD VSS ota_switch
+XS4 csp_t vctl ph1 ph1_b VDD VSS ota_switch
+XS5 csn_b VCMO ph2 ph2_b VDD VSS ota_switch
+XS6 csn_t vbn  ph2 ph2_b VDD VSS ota_switch
+XS7 csn_b outn ph1 ph1_b VDD VSS ota_switch
+XS8 csn_t vctl ph1 ph1_b VDD VSS ota_switch
+
+* reset: control node to the sink bias, each output held at its level and
+* each input at VCMI, so that no capacitor of the section is charged away
+* from the state that the held levels give
+XS9  vctl vbn   rst q2 VDD VSS ota_switch
+XS10 outp holdp rst q2 VDD VSS ota_switch
+XS11 outn holdn rst q2 VDD VSS ota_switch
+XS12 inp  VCMI  rst q2 VDD VSS ota_switch
+XS13 inn  VCMI  rst q2 VDD VSS ota_switch
+.ends ota

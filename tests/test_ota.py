@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------
+# test_ota.py  OTA figures against hand sums from its operating point
+# ----------------------------------------------------------------------
+
+import math
+import re
+
+import pytest
+from conftest import BUILD, CASES, built
+
+from sercaplayout import tech
+from sercaplayout.measure import ngspice, spiceout
+
+DECK = CASES / "ota" / "ota_op.sp"
+GAIN_AGREEMENT_DB = 3.0     # a factor of 2 in gain is 6 dB
+SUPPLY_AGREEMENT  = 0.01
+
+
+def corner_include(process, cap):
+    models = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
+    return (ngspice.corner_text(process) +
+            f".lib '{models / 'cornerCAP.lib'}' cap_{cap}\n"
+            f".lib '{models / 'cornerRES.lib'}' res_typ\n")
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    folder = tmp_path_factory.mktemp("ota_op")
+    files = {"corner.inc": corner_include("ss", "wcs"), "dut.spice": netlist}
+    figures = ngspice.run(DECK, folder, files, ["supply", "gain_db"])
+    log = (folder / "ngspice.out").read_text()
+    devices = spiceout.read_show_sections(log)["op"]
+    return figures, devices, netlist
+
+
+def vdd_devices(netlist):
+    """Instance paths, as ngspice shows them, of devices with a drain or source on VDD."""
+    blocks = dict(re.findall(r"^\.subckt (\S+) [^\n]*\n(.*?)^\.ends", netlist, re.S | re.M))
+    paths = []
+    for line in blocks["ota"].splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        model = [f for f in fields[1:] if "=" not in f][-1]
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            if "VDD" in (fields[1], fields[3]):
+                paths.append(f"xdut.{fields[0].lower()}")
+        elif model in blocks:
+            for inner in blocks[model].splitlines():
+                parts = inner.split()
+                if parts and parts[0].startswith("X") and "VDD" in (parts[1], parts[3]):
+                    paths.append(f"xdut.{fields[0].lower()}.{parts[0].lower()}")
+    return paths
+
+
+def test_supply_is_the_sum_of_device_currents(operating_point):
+    figures, devices, netlist = operating_point
+    paths = vdd_devices(netlist)
+    assert "xdut.xmsw_a" in paths and len(paths) > 20
+    total = sum(abs(devices[path]["ids"]) for path in paths)
+    assert figures["supply"] == pytest.approx(total, rel=SUPPLY_AGREEMENT)
+
+
+def test_gain_against_gm_times_output_resistance(operating_point):
+    """Regulated cascodes: gm r_o (1 + A_booster) over the source's resistance, on each side."""
+    figures, devices, _ = operating_point
+
+    def gm(name):
+        return devices[f"xdut.{name}"]["gm"]
+
+    def gds(name):
+        return devices[f"xdut.{name}"]["gds"]
+
+    boost_a = gm("xmba_p") / (gds("xmba_p") + gds("xmla_p"))
+    boost_b = gm("xmbb_p") / (gds("xmbb_p") + gds("xmlb_p"))
+    down = gm("xmcn_p") / gds("xmcn_p") * (1 + boost_a) / (gds("xmsk_p") + gds("xmin_n"))
+    up = gm("xmcp_p") / gds("xmcp_p") * (1 + boost_b) / gds("xmsr_p")
+    hand = gm("xmin_n") * down * up / (down + up)
+    assert abs(20 * math.log10(hand) - figures["gain_db"]) < GAIN_AGREEMENT_DB

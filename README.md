@@ -19,7 +19,7 @@ Two commands do all set-up and work:
 
 | command | what it does |
 |---|---|
-| `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, builds the GDS, SPICE and pin views of every test cell of the default design under `build/`, runs the coefficient step (`build/coefficients.json`) and the section floorplan (`build/floorplan.json`) |
+| `make` | creates the virtual environment `.venv` if it is missing, draws every leaf, builds the GDS, SPICE and pin views of every test cell of the default design under `build/`, runs the coefficient step (`build/coefficients.json`) and the section floorplan (`build/floorplan.json`), and writes the OTA and section netlists (`build/spice/ota.spice`, `build/spice/allpass_section.spice`) with the design's sizes |
 | `make test` | builds as `make` does, runs the tests (pytest), runs the library's layout rules on every test cell, runs the kit's KLayout LVS on every test cell as a second LVS, measures the test cells over corners, runs `signoff run signoff/allpass.toml` whole, and prints `signoff/pending` |
 
 Both work with `make -j`. `make clean` removes `build/`. Another design
@@ -36,6 +36,15 @@ ratio of every cascode mirror at tt, ff and ss, on the schematic and on
 the extracted netlist. `make tables` rewrites the generated tables in
 `doc/generated/` from such a run, with the floorplan table and the
 placement of every capacitor array.
+
+`make schematics` (part of `make`) substitutes the sizes of the design's
+`[ota.*]` tables, both arrays' unit sides, the section's groups and the
+design's transmission gate into `schematics/ota.spice` and
+`schematics/allpass_section.spice`. The OTA and the section have no
+layout yet, so `signoff run` judges their rows on these netlists (the
+ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
+--schematic --corner ss` runs one bench while sizing. doc/ota.rst
+describes the circuit and gives its figures by corner.
 
 ## 2. Tools needed on the machine
 
@@ -58,12 +67,13 @@ when the last line of `signoff run signoff/allpass.toml` reads
 
 | path | content |
 |---|---|
-| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `rules.py`, `cells.py`, `coefficients.py`, `floorplan.py`, `cli.py` |
-| `benches/` | ngspice decks of the primitives' characterisation |
+| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `rules.py`, `cells.py`, `coefficients.py`, `floorplan.py`, `schematic.py`, `cli.py` |
+| `schematics/` | hand-written SPICE of the OTA (with its bias, CMFB, reset register and power-down) and of the section, with the design's sizes in double braces |
+| `benches/` | ngspice decks of the primitives' characterisation and of the OTA and section benches under `signoff` |
 | `designs/` | design parameter files |
 | `signoff/` | sign-off configuration, the locked specification copy, the pending list |
 | `tests/` | pytest tests, with `cases/` (inputs made here), `fixtures/` (inputs taken from elsewhere) and `faults/` (planted test bugs) |
-| `doc/` | design review table, primitives, layout rules, coefficients and floorplan reports |
+| `doc/` | design review table, primitives, layout rules, coefficients, floorplan and OTA reports |
 
 The locked specification `signoff/allpass.limits.toml` is a committed
 copy of the project's lock. `signoff run` compares it with the lock.
