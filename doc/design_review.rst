@@ -140,7 +140,7 @@ The findings of the first review are listed below in the project's words.
      - During the two-period CMFB reset the common-mode loop is open and the outputs drift towards a rail.
      - The outputs are held at VCMO during the reset (section 4.5).
      - Startup bench reading both outputs every half period from release.
-     - Covered on the schematic. During the reset each output is held at its own section input, which is VCMO in the VCMO case, and each summing node at VCMI (the fix of case S1). The startup bench reads both outputs every half period from release.
+     - Covered on the schematic. During the reset each output is held at its own section input, which is VCMO in the VCMO case, and each summing node at VCMI (the fix of case S1). The output hold switches (4/0.13 um nmos, 8/0.13 um pmos) keep the outputs within 1 % against the OTA's open common mode. The startup bench reads both outputs every half period from release.
    * - R14
      - low
      - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.

@@ -46,6 +46,14 @@ XMp a on_b b VDD sg13_lv_pmos w={{ota.switch_p.w}}u l={{ota.switch_p.l}}u ng=1
 .ends ota_switch
 
 * ----------------------------------------------------------------------
+* Output hold switch of the reset
+* ----------------------------------------------------------------------
+.subckt ota_hold a b on on_b VDD VSS
+XMn a on   b VSS sg13_lv_nmos w={{ota.hold_n.w}}u l={{ota.hold_n.l}}u ng={{ota.hold_n.ng}}
+XMp a on_b b VDD sg13_lv_pmos w={{ota.hold_p.w}}u l={{ota.hold_p.l}}u ng={{ota.hold_p.ng}}
+.ends ota_hold
+
+* ----------------------------------------------------------------------
 * OTA, bias, CMFB, reset register and phase gating
 * ----------------------------------------------------------------------
 .subckt ota inp inn outp outn holdp holdn VCMI VCMO phi1 phi1_b phi2 phi2_b pd ph1 ph1_b ph2 ph2_b VDD VSS
@@ -70,8 +78,9 @@ XRc     nr   nc2  VSS rppd w={{ota.core.r_w}}u l={{ota.core.r_l}}u b=0
 XMc_s1  nc1  pd_b VSS VSS sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 XMc_s2  nc2  pd_b VSS VSS sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 
-* start-up: st is high while the core carries no current
-XMst_p  st   VSS  vdda vdda sg13_lv_pmos w={{ota.startup.p_w}}u l={{ota.startup.p_l}}u ng=1
+* start-up: st is high while the core carries no current; its pull-up is
+* off in power-down, so that leakage into the switched rail finds no path
+XMst_p  st   pd   vdda vdda sg13_lv_pmos w={{ota.startup.p_w}}u l={{ota.startup.p_l}}u ng=1
 XMst_n  st   na   VSS  VSS  sg13_lv_nmos w={{ota.startup.n_w}}u l={{ota.startup.n_l}}u ng=1
 XMst_k  vbc  st   na   VSS  sg13_lv_nmos w={{ota.startup.kick_w}}u l={{ota.startup.kick_l}}u ng=1
 XMst_pd st   pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
@@ -175,8 +184,8 @@ XS8 csn_t vctl ph1 ph1_b VDD VSS ota_switch
 * each input at VCMI, so that no capacitor of the section is charged away
 * from the state that the held levels give
 XS9  vctl vbn   rst q2 VDD VSS ota_switch
-XS10 outp holdp rst q2 VDD VSS ota_switch
-XS11 outn holdn rst q2 VDD VSS ota_switch
+XS10 outp holdp rst q2 VDD VSS ota_hold
+XS11 outn holdn rst q2 VDD VSS ota_hold
 XS12 inp  VCMI  rst q2 VDD VSS ota_switch
 XS13 inn  VCMI  rst q2 VDD VSS ota_switch
 .ends ota

@@ -439,21 +439,6 @@ def test_pd_listing_limited_to_top(tmp_path):
     assert listed == ["xdut.xm20", "xdut.xm19", "xdut.xm18"]
 
 
-@pytest.mark.parametrize("tt, ss", [(0.4, 0.7), (0.7, 0.4)])
-def test_worst_listing_either_way(tt, ss):
-    listings = {"tt": (tt, {"xdut.xmt": tt * 1e-6}), "ss": (ss, {"xdut.xmt": ss * 1e-6})}
-    corner, listing = powerdown.worst_listing(listings)
-    assert corner == ("tt" if tt > ss else "ss")
-    assert listing == {"xdut.xmt": max(tt, ss) * 1e-6}
-
-
-def test_worst_listing_refusals():
-    with pytest.raises(MeasureError, match="no corners"):
-        powerdown.worst_listing({})
-    with pytest.raises(MeasureError, match="corner ss"):
-        powerdown.worst_listing({"tt": (0.4, {}), "ss": (float("nan"), {})})
-
-
 PD_REFUSALS = {
     "other section": (SAMPLE_TEXT.replace("---- show pd", "---- show op"),   "no '---- show pd'"),
     "no mos device": (SAMPLE_TEXT.split(" PSP103VA")[0],                       "holds no device"),

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 
 from sercaplayout.measure import spiceout
@@ -37,17 +36,6 @@ def listing_lines(currents, top=TOP):
              f"largest {ranked[0][0]}"]
     lines += [f"  {device:{width}s}  {current * 1e9:10.4g} nA" for device, current in ranked[:top]]
     return lines
-
-
-def worst_listing(listings):
-    """The corner of largest current_ua and its device listing, from {corner: (current_ua, listing)}."""
-    if not listings:
-        raise MeasureError("no corners to compare")
-    for corner, (current, _) in listings.items():
-        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
-            raise MeasureError(f"corner {corner}: current_ua {current!r} is not a finite number")
-    corner = max(listings, key=lambda name: listings[name][0])
-    return corner, listings[corner][1]
 
 
 def measure(text, top=TOP):
