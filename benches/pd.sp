@@ -1,6 +1,6 @@
 * pd.sp  VDD current with power-down asserted and the phases running
-* The held input changes by 0.2 V differential every two periods, so a
-* signal switch left running would show as current from the input.
+* The held input changes by 0.2 V differential every two periods while
+* the phases run, as it may in use; only the VDD current is judged.
 
 VDD  vdd  0 {vdd}
 VCMI vcmi 0 0.4

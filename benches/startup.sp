@@ -24,33 +24,33 @@ set wr_singlescale
 set wr_vecnames
 
 * CMFB capacitors as drawn
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_vcmo_full.txt v(outp) v(outn) v(inp) v(inn)
 alterparam vheld=0.2
 reset
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_held_full.txt v(outp) v(outn) v(inp) v(inn)
 
 * half the CMFB capacitance
 alterparam ota cmfb_scale=0.7071
 alterparam vheld=0
 reset
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_vcmo_half.txt v(outp) v(outn) v(inp) v(inn)
 alterparam vheld=0.2
 reset
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_held_half.txt v(outp) v(outn) v(inp) v(inn)
 
 * a quarter of the CMFB capacitance
 alterparam ota cmfb_scale=0.5
 alterparam vheld=0
 reset
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_vcmo_quarter.txt v(outp) v(outn) v(inp) v(inn)
 alterparam vheld=0.2
 reset
-tran 2n 38u 0 10n
+tran 2n 38u 0 5n
 wrdata startup_held_quarter.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 

@@ -104,7 +104,7 @@ The findings of the first review are listed below in the project's words.
      - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.
      - The row is judged per side at VCMO and stated so in the datasheet. Signal switches gated by PD keep the state, and a differential start-up figure is taken with 0.2 V held through power-down (sections 4.4 and 7.2).
      - Startup bench with the 0.2 V differential case, and a hand check of the decay.
-     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 5), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay.
+     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 6), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay.
    * - R8
      - medium
      - Noise injected at VCMI or VCMO is common mode and cancels. Noise injected at the input passes the all-pass unchanged, so the bench would measure its own stimulus.
@@ -156,7 +156,7 @@ built into the startup bench. S3 is not built yet and stands in the
 pending list as sercaplayout:case:flicker_noise. The plan does not yet
 carry a fix for any of them. The rule column states what the future bench must hold. Where a
 case suggests a fix, that fix is one way to meet the rule. The numbers of
-each case were checked here only by hand arithmetic (section 5).
+each case were checked here only by hand arithmetic (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,59 @@ below in the project's words, with the test or run that now covers each.
      - The booster's source is raised on a matched level, with the replica's drain at the booster's drain level, or a folded booster with a pmos input is used (section 4.3).
      - Covered on the schematic. A raised source alone was found not to be enough, because the saturation of this booster depends on its gate and drain levels, which the cascode sets. The booster is the shortest nmos of the kit on a shared rppd level, and the pmos cascodes are wide, in their own wells, so that the booster is saturated. The row ota_booster_margin holds every booster's drain-source voltage above saturation at every corner and output level, and the ota_gain bench prints each booster's gm/gds and region at the level of least gain (doc/ota.rst, section 3). A pmos common-source booster with its gate on the cascode source was tried first and carried 1 to 180 nA, too little to be fast.
 
-5. Hand arithmetic
+5. Review of the OTA schematic
+==============================
+
+The OTA and section schematics of step 4 were reviewed by one reviewer who
+had no part in them. The reviewer read the netlists, the benches and the
+plan, and ran short ngspice runs of its own. The findings are listed below
+with what was done about each. The reviewer found no high-severity fault,
+and found the signs, the switch phases, the gain, settling, power-down and
+THD sound (one tone at fs/16 gave a fitted k of 0.64241 at tt and 0.64244
+at ss, and a THD of -95 dB and -100 dB, in the reviewer's run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - No.
+     - Severity
+     - Failing case
+     - Action and status
+   * - V1
+     - medium
+     - The reset ties each output to its own input, so Cc and Cs take the input's common mode. With the input common mode 60 mV below VCMO, start-up at ss took 5.48 us, and 4.48 us at 40 mV below (reviewer's runs).
+     - Not repaired. The plan sets the input common mode at VCMO, and the start-up cases use it. The sensitivity is stated in doc/ota.rst, section 3.2, and the case stands in the pending list as sercaplayout:case:input_common_mode.
+   * - V2
+     - medium
+     - The start-up script took each side's steady value as its last output less half the input step, which assumes that the common mode does not move with the output level. At ss it moved 2.2 mV, 37 % of the band, and one side was reported settled 2 us late.
+     - Repaired. The steady common mode is now the last read of its phase before the step, which must move by less than a quarter of the band over the last period, and only the differential part is taken from the end of the record. ``tests/test_section_measure.py::test_common_mode_shift_after_the_step`` and ``test_common_mode_drift_edge`` cover it.
+   * - V3
+     - medium
+     - No bench exercised the CMFB's refresh; with the eight Cs switches removed every bench still passed.
+     - Repaired. The cmfb bench steps VCMO by 20 mV after the reset and the project's row cmfb_refresh holds the common-mode error five periods later below 10 % of the step. With the Cs switches removed it gives 100 % and fails (run on a copy of the tree).
+   * - V4
+     - low
+     - The nmos booster of the pmos cascodes left saturation at the fs corner (margin -9 to -13 mV), and about 15 mV of its threshold mismatch takes 30 mV of margin.
+     - Repaired in part. The pmos cascodes were widened from 32 to 64 um, which gives a margin of 64, 53 and 81 mV at tt, ff and ss and 14 and 35 mV at fs and sf. Mismatch was not simulated; at fs the margin is about one sigma of the booster's threshold.
+   * - V5
+     - low
+     - The register releases one to two periods after pd falls, not two as the documents said.
+     - Wording corrected in the schematic and doc/ota.rst. Other alignments of pd against the phases were not simulated.
+   * - V6
+     - low
+     - The pd bench's comment said that a running signal switch would show as input current, which the bench does not measure.
+     - Comment corrected.
+   * - V7
+     - low
+     - The start-up branch carries about 0.5 uA while the core runs, and in power-down the off kick device joins a pulled-up and a pulled-down node, 12.5 nA at ff and 85 C.
+     - Accepted and stated in doc/ota.rst, sections 1.2 and 1.4.
+   * - V8
+     - low
+     - The documents gave figures of an earlier netlist.
+     - The figures of doc/ota.rst and signoff/pending were taken again from one run of the current tree.
+
+6. Hand arithmetic
 ==================
 
 The numbers below were worked by hand in a scratch Python session from the

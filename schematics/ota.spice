@@ -158,7 +158,7 @@ XMpd_la gla  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u
 XMpd_qp gpp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 XMpd_qn gpn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 
-* reset register: two stages, q2 rises two periods after release
+* reset register: two stages, q2 rises at the second phi2 after release
 XL1 pd_b m1 phi1 phi1_b pd VDD VSS ota_latch
 XL2 m1   q1 phi2 phi2_b pd VDD VSS ota_latch
 XL3 q1   m2 phi1 phi1_b pd VDD VSS ota_latch

@@ -120,7 +120,8 @@ def write(design_path, out, sources=SOURCES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m sercaplayout.schematic",
+                                     description="Write the OTA and section netlists with the design's sizes.")
     parser.add_argument("design")
     parser.add_argument("--out", default="build/spice")
     parser.add_argument("--sources", default=str(SOURCES))

@@ -287,6 +287,30 @@ def test_sequence_unsettled_at_the_step(tmp_path):
     assert not result["failed"]
 
 
+@pytest.mark.parametrize("shift", [0.003, -0.003])
+def test_common_mode_shift_after_the_step(tmp_path, shift):
+    """Outputs settled before the step stay settled when the common mode moves with the output level."""
+    def moved(t):
+        return np.where(t >= CHANGE, shift, 0.0)
+
+    outputs = section_outputs(STEP, residue_p=moved, residue_n=moved)
+    result = startup.measure_case(write_case(tmp_path, "held", outputs=outputs))
+    assert abs(shift) > BAND * 0.5 / 2
+    assert result["settle_p"] == pytest.approx(0.48)
+    assert result["settle_n"] == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("change, unsettled", [(0.0016, True), (0.0014, False)])
+def test_common_mode_drift_edge(tmp_path, change, unsettled):
+    """A common mode that moves by more than a quarter of the band over the last period has not settled."""
+    def ramp(t):
+        return np.where(t > RELEASE, -change * np.minimum(t - RELEASE, 5.5), 0.0)
+
+    outputs = section_outputs(0.0, residue_p=ramp, residue_n=ramp)
+    result = startup.measure_case(write_case(tmp_path, "vcmo", outputs=outputs))
+    assert (result["settle"] == pytest.approx(25.48 - RELEASE + 1)) == unsettled
+
+
 @pytest.mark.parametrize("fraction, settle", [(0.0101, 3.98), (0.0099, 0.48), (-0.0101, 3.98), (-0.0099, 0.48)])
 def test_band_edges(tmp_path, fraction, settle):
     def bump(t):
@@ -326,7 +350,7 @@ def test_failed_step_check_printed(tmp_path):
 def test_worst_case_picked_either_way(tmp_path, tau_vcmo, tau_held):
     for case, tau in (("vcmo", tau_vcmo), ("held", tau_held)):
         start = {"vcmo": 0.0, "held": STEP}[case]
-        write_case(tmp_path, case, outputs=section_outputs(start, residue_p=decay(0.1, tau), residue_n=decay(0.1, tau)))
+        write_case(tmp_path, case, outputs=section_outputs(start, residue_p=decay(0.1, tau), residue_n=decay(-0.1, tau)))
     figures, _ = startup.measure(tmp_path, ("full",))
     expected = {case: first_read_at_or_after(tau * math.log(0.1 / (BAND * (VCM - start / 2))))
                 for case, tau, start in (("vcmo", tau_vcmo, 0.0), ("held", tau_held, STEP))}
@@ -386,7 +410,7 @@ STARTUP_REFUSALS = {
     "nan":             (with_nan, "NaN"),
     "no step":         (no_step, "no input step"),
     "large step":      (large_step, "input step of 0.35"),
-    "short record":    (lambda f: write_case(f, "held", end=35.0), "too short"),
+    "short record":    (lambda f: write_case(f, "held", end=26.5), "too short"),
 }
 
 

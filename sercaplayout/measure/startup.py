@@ -20,6 +20,7 @@ VECTORS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
 STEADY_PERIODS = 12     # record after the step, for a steady value
 STEP_WINDOW    = 2      # periods either side of release + step-after
 STEP_RANGE     = (0.5, 1.5)
+DRIFT          = 0.25   # of the band: largest common-mode change over the last period before the step
 
 
 @dataclass(frozen=True)
@@ -78,13 +79,39 @@ def read_instants(release_us, end_us, period_us, fractions):
     return np.array(instants), np.array(phases)
 
 
+def steady_values(outp, outn, phases, step, dx, band):
+    """Steady value of each output at each read before the step, or None while the common mode still moves.
+
+    The differential part is the last read of its phase less the input step, since the section's dc
+    gain is exactly 1; the CMFB sets the common mode, which may differ with the output level, so it
+    is taken from the last read of its phase before the step.
+    """
+    common = (outp + outn) / 2
+    differential = outp - outn
+    steady_p, steady_n = np.empty(step), np.empty(step)
+    for fraction in set(phases[:step]):
+        reads = np.nonzero(phases == fraction)[0]
+        before = reads[reads < step]
+        if len(before) < 2:
+            raise MeasureError("fewer than two periods between the release and the step")
+        last, previous = common[before[-1]], common[before[-2]]
+        if abs(last - previous) > DRIFT * band * abs(last):
+            return None, None
+        half = (differential[reads[-1]] - dx) / 2
+        steady_p[before] = last + half
+        steady_n[before] = last - half
+    return steady_p, steady_n
+
+
 def settle_time(instants, values, steady, release_us, band, period_us):
     """Time from the release to the read from which every later read lies in the band."""
     if not len(instants):
         raise MeasureError("no read between the release and the step")
-    outside = np.abs(values - steady) > band * abs(steady)
 
     # Unsettled at the step
+    if steady is None:
+        return instants[-1] - release_us + period_us
+    outside = np.abs(values - steady) > band * np.abs(steady)
     if outside[-1]:
         return instants[-1] - release_us + period_us
     late = np.nonzero(outside)[0]
@@ -123,10 +150,8 @@ def measure_case(path, conditions=Conditions()):
         raise MeasureError(f"{name}: input step of {dx:.6g} V, expected {c.step_v:.6g} V")
 
     # Settle before the step
-    # The dc gain is 1, so each output ends half the input step away from its value before the step.
     before = slice(0, step)
-    steady_p = outp[-1] - dx / 2
-    steady_n = outn[-1] + dx / 2
+    steady_p, steady_n = steady_values(outp, outn, phases, step, dx, c.band)
     settle_p = settle_time(instants[before], outp[before], steady_p, c.release_us, c.band, c.period_us)
     settle_n = settle_time(instants[before], outn[before], steady_n, c.release_us, c.band, c.period_us)
 
