@@ -1,25 +1,16 @@
 * ota_step.sp  Closed-loop 0.3 V differential step settling of the OTA
 * Cm feeds back, Cn takes the input step and Ch loads each output, as in
 * phi2, with the CMFB capacitors on the outputs. The register is held
-* released (each latch output held) and the CMFB is its ideal equivalent, a unit level shift from
-* the output common mode to the sink control node; 1 GOhm bias
-* resistors hold the summing nodes at VCMI for the operating point.
+* released (each latch output held) and the CMFB is its ideal equivalent,
+* a unit level shift from the output common mode to the sink control node;
+* 1 GOhm bias resistors hold the summing nodes at VCMI for the operating
+* point.
 
 .param unit=218f
+
 * a 1 TOhm shunt on every node lets the running operating point converge
 * at ss, where gmin and source stepping both fail on the bias loops
 .option rshunt=1e12
-* the running operating point of tt as a starting guess, since the bias
-* core, the boosters and the servo loops do not converge from zero
-.nodeset v(sumn)=0.4010 v(sump)=0.4010 v(outn)=0.6009 v(outp)=0.6009
-.nodeset v(xdut.bsb)=0.3805 v(xdut.fn)=0.2321 v(xdut.fp)=0.2321 v(xdut.gla)=0.4899
-.nodeset v(xdut.glb)=0.6185 v(xdut.gnn)=0.6153 v(xdut.gnp)=0.6153 v(xdut.gpn)=0.5726
-.nodeset v(xdut.gpp)=0.5726 v(xdut.na)=0.3103 v(xdut.nc1)=0.0035 v(xdut.nc2)=0.0033
-.nodeset v(xdut.nm)=0.0080 v(xdut.nr)=0.0758 v(xdut.nts)=0.0047 v(xdut.rsb)=0.3794
-.nodeset v(xdut.sa0)=1.1947 v(xdut.sa1)=1.1945 v(xdut.sa2)=1.1945 v(xdut.spn)=0.9567
-.nodeset v(xdut.spp)=0.9567 v(xdut.st)=0.0145 v(xdut.tail)=0.9217 v(xdut.vbc)=0.7218
-.nodeset v(xdut.vbn)=0.3609 v(xdut.vbp)=0.7080 v(xdut.vctl)=0.3618 v(xdut.vdb)=1.1868
-.nodeset v(xdut.vdda)=1.1877 v(xdut.vtf)=0.2432 v(xdut.vts)=0.9507
 
 VDD  vdd  0 {vdd}
 VCMI vcmi 0 0.4
