@@ -43,10 +43,14 @@ exist, and the capacitor_ratio row is met on the extracted arrays. CI
 its bias, CMFB, reset register and power-down, and the section's network
 around it, as schematics (doc/ota.rst). The supply_current, startup and
 powerdown_current rows and the OTA's own rows are judged on the schematic
-by the benches ota_gain, ota_step, response (supply current only), pd and
-startup. There is no layout of the OTA or the section, no clock crossing
-rule and no response, thd, noise or mc bench yet. Each of them stands in
-the project's pending list with the step that builds it.
+by the benches ota_gain, ota_step, response, pd and startup. Step 5 has
+added the response bench proper (11 tones, H = DFT(y)/DFT(x), the
+phase-fitted coefficient with pole and zero), the thd bench and the
+schematic half of the planted fault extra_unit_both, and the
+gain_deviation, phase_deviation, coefficient and thd rows are judged on
+the schematic too (doc/response.rst). There is no layout of the OTA or
+the section, no clock crossing rule and no noise or mc bench yet. Each of
+them stands in the project's pending list with the step that builds it.
 
 2. Findings of the first review
 ===============================
@@ -74,7 +78,7 @@ The findings of the first review are listed below in the project's words.
      - The ratio 9/14 lies on the upper edge of the coefficient window (0.641517 to 0.642857), and every femtofarad of upward coupling raises k by 1.2e-4. The capacitor ratio row, judged at 1 %, cannot resolve a shift of 0.05 %.
      - The measured k is the phase-fitted all-pass k, printed with the pole and zero fitted apart. The finite-gain shift is aimed at the middle of the window. Net differential upward coupling is kept below 1 fF by symmetric routing, and capratio computes k_effective from the extracted coupling matrix (section 3).
      - Unit test of k_effective with a synthetic 1 fF coupling. coefficient_error on the schematic at three corners. Response bench on the extracted netlist at three corners, with pole and zero.
-     - Covered in part. The unit tests of k_effective are ``tests/test_capratio.py::test_summing_node_to_own_output_raises_pole`` (1 fF from a Cn top plate to the output raises the pole by the hand value, 1.17e-4, and leaves the zero) and ``test_cn_top_to_own_bottom_moves_pole_and_zero`` (1 fF on Cn raises pole, zero and k_effective by 1 fF/Cm, 3.28e-4). The capratio bench prints k_pole, k_zero and k_effective of the extracted arrays at tt, ff and ss in every ``signoff run``; the arrays alone give k_effective = 0.642845 at tt, 1.2e-5 below 9/14 (doc/primitives.rst, section 4.4). Step 6 adds coefficient_error on the schematic and step 7 the extracted response runs.
+     - Covered in part. The unit tests of k_effective are ``tests/test_capratio.py::test_summing_node_to_own_output_raises_pole`` (1 fF from a Cn top plate to the output raises the pole by the hand value, 1.17e-4, and leaves the zero) and ``test_cn_top_to_own_bottom_moves_pole_and_zero`` (1 fF on Cn raises pole, zero and k_effective by 1 fF/Cm, 3.28e-4). The capratio bench prints k_pole, k_zero and k_effective of the extracted arrays at tt, ff and ss in every ``signoff run``; the arrays alone give k_effective = 0.642845 at tt, 1.2e-5 below 9/14 (doc/primitives.rst, section 4.4). coefficient_error is now judged on the schematic at tt, ff and ss by the response bench (``benches/response.sp``, post script ``sercaplayout.measure.response``), which prints the phase-fitted k with the pole and zero fitted apart (doc/response.rst, section 3). The response bench on the extracted netlist waits for the section layout (step 7).
    * - R3
      - high
      - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
@@ -98,13 +102,13 @@ The findings of the first review are listed below in the project's words.
      - Sign-off on two cores was estimated at 73 to 115 CPU-minutes, or 42 to 63 minutes with the build, against the specification's 60 minutes.
      - A budget of 80 CPU-minutes split by item, a maximum time step in every deck, a short Monte Carlo record and noise sources without nanosecond steps (section 8).
      - Stage times printed by CI, and a timed whole sign-off of the section.
-     - Covered in part. ``.ci/run`` prints the time of each stage now. The timed whole sign-off of the section comes from step 6 on.
+     - Covered in part. ``.ci/run`` prints the time of each stage, every deck sets a maximum time step (``tests/test_benches.py``), and a whole ``signoff run`` of the schematic-level section was timed on two cores (doc/response.rst, section 5). The noise and mc benches and the layouts, with their share of the budget, do not exist yet, so the timing must be taken again when they do.
    * - R7
      - medium
      - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.
      - The row is judged per side at VCMO and stated so in the datasheet. Signal switches gated by PD keep the state, and a differential start-up figure is taken with 0.2 V held through power-down (sections 4.4 and 7.2).
      - Startup bench with the 0.2 V differential case, and a hand check of the decay.
-     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 6), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay.
+     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 6), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay. The response and thd benches start their records 30 periods after release, about 2.6 times the 11.6-period decay, and their figures on the schematic at tt, ff and ss (doc/response.rst) show that the section settles to its all-pass response from power-down with a signal present.
    * - R8
      - medium
      - Noise injected at VCMI or VCMO is common mode and cancels. Noise injected at the input passes the all-pass unchanged, so the bench would measure its own stimulus.

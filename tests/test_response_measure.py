@@ -1,0 +1,349 @@
+# ----------------------------------------------------------------------
+# test_response_measure.py  All-pass response and THD post scripts
+# ----------------------------------------------------------------------
+
+import math
+import re
+
+import numpy as np
+import pytest
+from conftest import CASES, DESIGN, assert_refused, finish, start_module
+from scipy import signal
+
+from sercaplayout.measure import response, thd
+from sercaplayout.measure.spiceout import MeasureError
+
+INPUTS   = CASES / "response_measure"
+FOURIER  = INPUTS / "fourier_table.txt"
+GARBLED  = INPUTS / "response_garbled.txt"
+RESPONSE = "sercaplayout.measure.response"
+
+K          = 9 / 14
+K_SCIPY    = response.k_scipy()
+BAND       = abs(K - K_SCIPY)
+RECORD     = 100
+SETTLE     = 400      # samples before the record
+TONE       = 0.02     # V peak of each tone
+TONE_THD   = 0.3      # V peak
+CONDITIONS = response.Conditions()
+FIGURES    = ["gain_dev_db", "phase_dev_deg", "coefficient_error", "k_fit", "pole", "zero", "fit_gain"]
+
+FOURIER_TEXT = FOURIER.read_text()
+TONE_ROW     = re.compile(r"^ *15\s.*$", re.M)
+LAST_ROW     = re.compile(r"^ *150\s.*\n", re.M)
+
+
+# ----------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------
+
+def section(zero, pole=None, gain=1.0, bins=response.BINS, delay=0):
+    """x[n] and y[n] of g (z^-1 - q)/(1 - p z^-1) driven by the tones, after the settling samples."""
+    n = np.arange(SETTLE + RECORD)
+    x = sum(TONE * np.cos(2 * np.pi * b * n / RECORD + np.pi * i * i / len(bins)) for i, b in enumerate(bins))
+    y = signal.lfilter([-gain * zero, gain], [1.0, -(zero if pole is None else pole)], x)
+    return x[SETTLE:SETTLE + RECORD], y[SETTLE - delay:SETTLE - delay + RECORD]
+
+
+def turned(y, b, gain_db=0.0, phase_deg=0.0):
+    """y with its line at bin b scaled and turned."""
+    spectrum = np.fft.fft(y)
+    factor = 10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg))
+    spectrum[b] *= factor
+    spectrum[RECORD - b] *= np.conj(factor)
+    return np.fft.ifft(spectrum).real
+
+
+def figures_of(x, y):
+    return response.measure(x, y, 9, 14, K_SCIPY, CONDITIONS)[0]
+
+
+def write_wrdata(path, x, y, periods=range(RECORD), drift=0.0, last=0.999):
+    """Rows at 0.96 and 0.999 of each period, x and y held between; last moves the final row, drift moves x."""
+    rows = []
+    for n in periods:
+        start = CONDITIONS.first_period + n
+        end = last if n == periods[-1] else 0.999
+        rows += [(start + 0.96, x[n], y[n]), (start + end, x[n] + drift, y[n])]
+    lines = [f" {'time':<16s}  {'xd':<16s}  {'yd':<16s}"]
+    lines += [f" {t * 1e-6:.10e}  {xd:.10e}  {yd:.10e} " for t, xd, yd in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def printed(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+
+
+# ----------------------------------------------------------------------
+# Ideal, fits and worst tone
+# ----------------------------------------------------------------------
+
+def test_ideal_section_measures_clean():
+    figures = figures_of(*section(K))
+    assert figures["gain_dev_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["phase_dev_deg"] == pytest.approx(0, abs=1e-9)
+    assert figures["coefficient_error"] == pytest.approx(1, abs=1e-6)
+    assert figures["k_fit"] == pytest.approx(K, abs=1e-7)
+    assert (figures["pole"], figures["zero"], figures["fit_gain"]) == pytest.approx((K, K, 1))
+
+
+@pytest.mark.parametrize("k", [0.6422, 0.6418])
+def test_known_coefficient_fitted(k):
+    h = response.transfer(*section(k), response.BINS, RECORD)
+    assert response.fit_k(h, response.BINS, RECORD) == pytest.approx(k, abs=1e-6)
+    assert response.fit_pole_zero(h, response.BINS, RECORD) == pytest.approx((k, k, 1))
+
+
+def test_pole_and_zero_fitted_apart():
+    h = response.transfer(*section(0.63, pole=0.65, gain=0.98), response.BINS, RECORD)
+    assert response.fit_pole_zero(h, response.BINS, RECORD) == pytest.approx((0.65, 0.63, 0.98))
+
+
+def test_ideal_at_quarter_rate_by_hand():
+    """At bin 25 of 100, w = pi/2 and z^-1 = -j."""
+    expected = (-1j - K) / (1 + 1j * K)
+    assert response.ideal(K, (25,), RECORD)[0] == pytest.approx(expected, abs=1e-12)
+    assert abs(expected) == pytest.approx(1)
+
+    # arg(-k - j) - arg(1 + j k) = -90 - 2 atan(k)
+    phase = -90 - 2 * math.degrees(math.atan(K))
+    assert phase == pytest.approx(-155.47, abs=0.01)
+    assert math.degrees(np.angle(response.ideal(K, (25,), RECORD)[0])) == pytest.approx(phase)
+
+
+@pytest.mark.parametrize("delay, largest", [(1, 162.0), (3, 176.4)])
+def test_late_pairing_shows(delay, largest):
+    x, y = section(K, delay=delay)
+    assert np.allclose(y, section(K)[1][np.arange(RECORD) - delay])
+    h = response.transfer(x, y, response.BINS, RECORD)
+    gains, phases = response.deviations(h, K, response.BINS, RECORD)
+    assert gains == pytest.approx(np.zeros(len(response.BINS)), abs=1e-9)
+
+    # Wrapped by hand
+    expected = []
+    for b in response.BINS:
+        error = -360 * delay * b / 100
+        while error < -180:
+            error += 360
+        expected.append(error)
+    assert phases == pytest.approx(expected)
+    figures = figures_of(x, y)
+    assert figures["phase_dev_deg"] == pytest.approx(largest)
+
+    # No single k takes the delay up
+    residue = response.phase_error_deg(h, figures["k_fit"], response.BINS, RECORD)
+    assert np.max(np.abs(residue)) > 100
+    assert figures["coefficient_error"] > 100
+
+
+@pytest.mark.parametrize("values, expected", [((0.3, -0.1, 0.2), (0.3, 5)), ((0.2, -0.1, -0.3), (0.3, 13)),
+                                              ((-0.2, 0.2, 0.1), (0.2, 5))])
+def test_worst_value_and_bin(values, expected):
+    assert response.worst(values, (5, 9, 13)) == expected
+
+
+@pytest.mark.parametrize("first, second", [(0.15, -0.1), (0.1, -0.15)])
+def test_worst_tone_picked_either_way(first, second):
+    x, y = section(K)
+    y = turned(turned(y, 9, gain_db=first, phase_deg=second), 33, gain_db=second, phase_deg=first)
+    figures, lines = response.measure(x, y, 9, 14, K_SCIPY, CONDITIONS)
+    gain_bin, phase_bin = (9, 33) if abs(first) > abs(second) else (33, 9)
+    assert figures["gain_dev_db"] == pytest.approx(0.15)
+    assert figures["phase_dev_deg"] == pytest.approx(0.15)
+    assert f"  worst gain at bin {gain_bin}, worst phase at bin {phase_bin}" in lines
+
+
+# ----------------------------------------------------------------------
+# Figures either side of the limits
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("gain_db", [0.201, 0.199, -0.201, -0.199])
+def test_gain_either_side_of_limit(gain_db):
+    x, y = section(K)
+    figures = figures_of(x, y * 10 ** (gain_db / 20))
+    assert figures["gain_dev_db"] == pytest.approx(abs(gain_db))
+    assert (figures["gain_dev_db"] > 0.2) == (abs(gain_db) > 0.2)
+    assert figures["phase_dev_deg"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase_deg", [1.001, 0.999, -1.001, -0.999])
+def test_phase_either_side_of_limit(phase_deg):
+    x, y = section(K)
+    figures = figures_of(x, turned(y, 25, phase_deg=phase_deg))
+    assert figures["phase_dev_deg"] == pytest.approx(abs(phase_deg))
+    assert (figures["phase_dev_deg"] > 1.0) == (abs(phase_deg) > 1.0)
+    assert figures["gain_dev_db"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [1.001, 0.999, -1.001, -0.999])
+def test_coefficient_error_either_side_of_limit(share):
+    figures = figures_of(*section(K_SCIPY + share * BAND))
+    assert figures["k_fit"] == pytest.approx(K_SCIPY + share * BAND, abs=1e-7)
+    assert figures["coefficient_error"] == pytest.approx(abs(share), abs=1e-4)
+    assert (figures["coefficient_error"] > 1.0) == (abs(share) > 1.0)
+
+
+# ----------------------------------------------------------------------
+# Response refusals
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("length", [99, 101])
+def test_record_length_refused(length):
+    x, y = (np.resize(record, length) for record in section(K))
+    with pytest.raises(MeasureError, match=f"records of {length} and {length} samples"):
+        response.transfer(x, y, response.BINS, RECORD)
+
+
+def test_missing_tone_refused():
+    x, y = section(K, bins=tuple(b for b in response.BINS if b != 21))
+    with pytest.raises(MeasureError, match="no tone in x\\[n\\] at bin 21$"):
+        figures_of(x, y)
+
+
+def rewritten(path, change):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(change(lines)) + "\n")
+
+
+def spoiled(field):
+    """Lines with the yd field of file line 5 replaced."""
+    def change(lines):
+        fields = lines[4].split()
+        return lines[:4] + [" ".join(fields[:2] + [field])] + lines[5:]
+    return change
+
+
+WRDATA_REFUSALS = {
+    "ends early":     ({"periods": range(RECORD - 1)}, None,                                     "need data over"),
+    "starts late":    ({"periods": range(1, RECORD)},  None,                                     "need data over"),
+    "moving input":   ({"drift": 1e-3},                None,                                     "input moves by"),
+    "non-number":     ({},                             spoiled("1.2x-02"),                        ":5: not a number"),
+    "missing column": ({},                             spoiled(""),                               ":5: 2 fields"),
+    "no header":      ({},                             lambda lines: lines[1:],                   "first vector is"),
+    "no yd":          ({},                             lambda lines: [" time xd zd"] + lines[1:], "no vector yd"),
+}
+
+
+@pytest.mark.parametrize("name", WRDATA_REFUSALS)
+def test_wrdata_refusals(tmp_path, name):
+    options, change, words = WRDATA_REFUSALS[name]
+    path = write_wrdata(tmp_path / "response.txt", *section(K), **options)
+    if change:
+        rewritten(path, change)
+    with pytest.raises(MeasureError, match=words):
+        response.read_samples(path, CONDITIONS)
+
+
+def test_missing_wrdata_refused(tmp_path):
+    with pytest.raises(MeasureError, match="no wrdata file"):
+        response.read_samples(tmp_path / "absent.txt", CONDITIONS)
+
+
+def test_file_ending_inside_the_last_read_check_refused(tmp_path):
+    path = write_wrdata(tmp_path / "response.txt", *section(K), drift=1e-3, last=0.982)
+    with pytest.raises(MeasureError, match="need data over that span"):
+        response.read_samples(path, CONDITIONS)
+
+
+# ----------------------------------------------------------------------
+# Response command line
+# ----------------------------------------------------------------------
+
+def test_response_printed_and_refused(tmp_path):
+    record = write_wrdata(tmp_path / "response.txt", *section(K_SCIPY))
+    runs = {"good":    start_module(RESPONSE, "--record", record, "--design", DESIGN),
+            "missing": start_module(RESPONSE, "--record", tmp_path / "absent.txt", "--design", DESIGN),
+            "garbled": start_module(RESPONSE, "--record", GARBLED, "--design", DESIGN)}
+    results = finish(runs)
+    assert results["good"].returncode == 0, results["good"].stderr
+    figures = printed(results["good"].stdout)
+    assert list(figures) == FIGURES
+    assert figures["k_fit"] == pytest.approx(K_SCIPY, abs=1e-6)
+    assert figures["coefficient_error"] == pytest.approx(0, abs=1e-3)
+    w = 2 * np.pi * np.array(response.BINS) / RECORD
+    apart = np.angle(((np.exp(-1j * w) - K_SCIPY) / (1 - K_SCIPY * np.exp(-1j * w)))
+                     / ((np.exp(-1j * w) - K) / (1 - K * np.exp(-1j * w))))
+    assert figures["phase_dev_deg"] == pytest.approx(np.degrees(np.max(np.abs(apart))), rel=1e-5)
+    assert_refused(results["missing"], "error: response: no wrdata file", "absent.txt")
+    assert_refused(results["garbled"], "error: response:", "response_garbled.txt:4: not a number")
+    assert results["missing"].returncode == results["garbled"].returncode == 1
+
+
+# ----------------------------------------------------------------------
+# THD of y[n]
+# ----------------------------------------------------------------------
+
+def thd_record(levels_db, tone_bin=thd.BIN, length=thd.RECORD):
+    """A tone of 0.3 V peak and its harmonics at the given levels in dB below it."""
+    n = np.arange(length)
+    y = TONE_THD * np.cos(2 * np.pi * tone_bin * n / thd.RECORD)
+    for h, level in levels_db.items():
+        y += TONE_THD * 10 ** (level / 20) * np.cos(2 * np.pi * h * tone_bin * n / thd.RECORD + h)
+    return y
+
+
+def test_thd_of_known_harmonics():
+    expected = 10 * math.log10(1e-7 + 1e-6)
+    assert thd.thd_db(thd_record({2: -70, 3: -60})) == pytest.approx(expected, abs=0.01)
+
+
+def test_folded_harmonic_counted():
+    assert thd.harmonic_bins(15, 256) == {2: 30, 3: 45, 4: 60, 5: 75, 6: 90, 7: 105, 8: 120, 9: 121, 10: 106}
+    assert thd.thd_db(thd_record({9: -50})) == pytest.approx(-50, abs=0.01)
+
+
+def test_thd_refusals():
+    with pytest.raises(MeasureError, match="a record of 255 samples, expected 256"):
+        thd.thd_db(thd_record({2: -70}, length=255))
+    with pytest.raises(MeasureError, match="no tone at bin 15"):
+        thd.thd_db(thd_record({2: -70}, tone_bin=16))
+
+
+@pytest.mark.parametrize("harmonics, words", [(thd.HARMONICS, "harmonic 3 of bin 64 folds onto bin 64"),
+                                              ((2, 4), "harmonic 4 of bin 64 folds onto bin 0")])
+def test_colliding_harmonics_refused(harmonics, words):
+    assert thd.folded_bin(2, 64, 256) == 128
+    with pytest.raises(MeasureError, match=words):
+        thd.harmonic_bins(64, 256, harmonics)
+
+
+# ----------------------------------------------------------------------
+# THD of the fourier table
+# ----------------------------------------------------------------------
+
+def test_fourier_table_read():
+    magnitudes = thd.read_fourier(FOURIER_TEXT, "yd")
+    assert sorted(magnitudes) == list(range(151))
+    assert (magnitudes[0], magnitudes[15], magnitudes[45]) == (1.579835961e-07, 0.299433013, 1.45208498e-05)
+
+    # The table of the thd bench at tt; the third harmonic is 86.29 dB below the tone
+    assert thd.thd_fourier_db(magnitudes) == pytest.approx(-84.23, abs=0.01)
+
+
+def test_fourier_thd_by_hand():
+    magnitudes = {line: 0.0 for line in range(151)}
+    magnitudes.update({15: 0.3, 30: 0.3 * 10 ** -3.5, 45: 0.3e-3})
+    assert thd.thd_fourier_db(magnitudes) == pytest.approx(10 * math.log10(1e-7 + 1e-6))
+
+
+def test_fourier_table_short_of_a_line():
+    magnitudes = thd.read_fourier(LAST_ROW.sub("", FOURIER_TEXT), "yd")
+    assert sorted(magnitudes) == list(range(150))
+    with pytest.raises(MeasureError, match="lacks lines 150;"):
+        thd.thd_fourier_db(magnitudes)
+
+
+FOURIER_REFUSALS = {
+    "no table":   (FOURIER_TEXT.replace("analysis for yd:", "analysis for xd:"),           "0 fourier tables of yd"),
+    "two tables": (FOURIER_TEXT + FOURIER_TEXT,                                            "2 fourier tables of yd"),
+    "non-number": (FOURIER_TEXT.replace("0.299433013", "0.29943x013"),                     "not a number"),
+    "short row":  (TONE_ROW.sub(lambda row: row.group(0).rsplit(None, 1)[0], FOURIER_TEXT), "unparsed line"),
+}
+
+
+@pytest.mark.parametrize("name", FOURIER_REFUSALS)
+def test_fourier_refusals(name):
+    text, words = FOURIER_REFUSALS[name]
+    with pytest.raises(MeasureError, match=words):
+        thd.read_fourier(text, "yd")

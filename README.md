@@ -44,7 +44,9 @@ design's transmission gate into `schematics/ota.spice` and
 layout yet, so `signoff run` judges their rows on these netlists (the
 ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
 --schematic --corner ss` runs one bench while sizing. doc/ota.rst
-describes the circuit and gives its figures by corner.
+describes the circuit and gives its figures by corner, and
+doc/response.rst gives the section's response, distortion and
+coefficient by corner, with the time of a whole sign-off on two cores.
 
 ## 2. Tools needed on the machine
 
