@@ -2,8 +2,8 @@
 * pd is released at 20 us. Case vcmo keeps the input at VCMO; case held
 * applies a 0.2 V differential input at 10.5 us, during power-down. In
 * both, the input steps by 0.2 V at 25.5 us, the first change of the
-* held input 5 us after release. Each case runs with the CMFB unit side
-* as drawn, scaled by 1/sqrt(2) (half the capacitance) and by 1/2.
+* held input 5 us after release. The CMFB capacitors are as drawn;
+* startup_cmfb.sp runs the same cases at half and a quarter of their size.
 
 .param vheld=0
 VDD  vdd  0 {vdd}
@@ -30,28 +30,6 @@ alterparam vheld=0.2
 reset
 tran 2n 38u 0 5n
 wrdata startup_held_full.txt v(outp) v(outn) v(inp) v(inn)
-
-* half the CMFB capacitance
-alterparam ota cmfb_scale=0.7071
-alterparam vheld=0
-reset
-tran 2n 38u 0 5n
-wrdata startup_vcmo_half.txt v(outp) v(outn) v(inp) v(inn)
-alterparam vheld=0.2
-reset
-tran 2n 38u 0 5n
-wrdata startup_held_half.txt v(outp) v(outn) v(inp) v(inn)
-
-* a quarter of the CMFB capacitance
-alterparam ota cmfb_scale=0.5
-alterparam vheld=0
-reset
-tran 2n 38u 0 5n
-wrdata startup_vcmo_quarter.txt v(outp) v(outn) v(inp) v(inn)
-alterparam vheld=0.2
-reset
-tran 2n 38u 0 5n
-wrdata startup_held_quarter.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 
 .end

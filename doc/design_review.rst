@@ -84,7 +84,7 @@ The findings of the first review are listed below in the project's words.
      - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
      - The CMFB capacitors sit in an array of their own with their own unit, whose side the patch halves. The fault is tried on the schematic first and is listed as a miss if it escapes. The reset is never weakened (sections 4.2, 4.5 and 7.4).
      - Startup bench at three corners with the CMFB capacitors at full, half and quarter size.
-     - Covered on the schematic, and the fault escapes as foreseen. The startup bench runs every case with the CMFB unit side as drawn, scaled by 1/sqrt(2) and by 1/2, and records settle_us, settle_us_half and settle_us_quarter. The planted fault cmfb_quarter (the unit side halved to 5 um) is not caught by the start-up row, so it stands as the listed miss allpass:faults:cmfb_quarter with the three measured times (doc/ota.rst, section 3).
+     - Covered on the schematic, and the fault escapes as foreseen. The startup bench runs both cases with the CMFB capacitors as drawn, and the bench startup_cmfb (``benches/startup_cmfb.sp``) runs them with the unit side scaled by 1/sqrt(2) and by 1/2 (settle_us_half and settle_us_quarter). No row uses startup_cmfb, so it is run by hand with ``signoff sim`` and is left out of ``signoff run`` to save sign-off time (doc/response.rst, section 5). The planted fault cmfb_quarter (the unit side halved to 5 um) is not caught by the start-up row, so it stands as the listed miss allpass:faults:cmfb_quarter with the three measured times (doc/ota.rst, section 3).
    * - R4
      - high
      - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.

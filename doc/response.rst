@@ -1,0 +1,273 @@
+=====================================================
+Response, distortion and coefficient of the section
+=====================================================
+
+1. Design
+=========
+
+The section realises the all-pass H(z) = (z^-1 - k) / (1 - k z^-1) with
+k = n/m = 9/14 (Cn of 9 and Cm of 14 units of 12 um per side), around the
+OTA of doc/ota.rst. The coefficient step puts the scipy value of k at
+0.642187, so the rounding error of 9/14 is +0.000670 and the coefficient
+window is 0.641517 to 0.642857 (doc/coefficients.rst). By the charge
+equation of the architecture plan, section 4.1, finite OTA gain A lowers
+the pole by about 1.06/A and leaves the zero, so the measured k falls
+below 9/14, into the window.
+
+This report gives the section's response, distortion and coefficient on
+the schematic at tt, ff and ss. Every figure below was measured on the
+netlist that ``make schematics`` writes, with the kit's devices
+throughout and ideal sources only in the testbench.
+
+2. Benches
+==========
+
+2.1 Response
+------------
+
+The input is 11 tones at bins 5, 9, ... 45 of a 100-period record (50 to
+450 kHz at fs = 1 MHz), 20 mV peak differential each, with Schroeder
+phases, so that their sum peaks at 88 mV. An ideal sample-and-hold in
+the testbench (a switch of 1 Ohm onto 1 pF, closed from about 0.4975 to
+0.4995 us of every period, and two controlled sources around VCMO) holds
+their sum, so x[n] changes in the gap between phi1 and phi2 and is
+constant through the phi2 of its period and the phi1 of the next. pd is
+released at 1 us, and the record is the 100 periods after 30 settling
+periods. ``benches/response.sp`` writes the differential input and output,
+and ``sercaplayout.measure.response`` reads both at 0.98 us of each
+period, so x[n] and y[n] are paired with no fractional delay.
+
+The post script takes H = DFT(y)/DFT(x) at the 11 bins and prints the
+figures below. It refuses a record of the wrong length, a file that does
+not span every read, an input that moves by more than 0.1 mV across a
+read, and a tone missing from x[n].
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - gain_dev_db
+     - largest |20 log10 |H|| over the tones
+   * - phase_dev_deg
+     - largest |phase of H less phase of the ideal of 9/14| over the tones
+   * - k_fit
+     - the single all-pass k whose phase fits the measured phase best in
+       least squares (a search in steps of 0.001, refined by a bounded
+       scalar minimisation)
+   * - coefficient_error
+     - |k_fit - k scipy| / |9/14 - k scipy|
+   * - pole, zero, fit_gain
+     - p, q and g of H = g (z^-1 - q) / (1 - p z^-1), fitted apart by
+       linear least squares on H (1 - p z^-1) = g z^-1 - g q
+   * - supply_ua
+     - average VDD current over the 100 recorded periods
+
+The rounded ratio n/m is read from the section groups of
+``designs/allpass.toml``, and k scipy from the coefficient step.
+
+2.2 Distortion
+--------------
+
+``benches/thd.sp`` drives one tone at bin 15 of a 256-period record
+(58.59 kHz, near fs/16) at 0.3 V peak differential, through the same
+sample-and-hold, release and 30 settling periods. Because the section
+passes it at unit gain, the output is 0.6 Vpp differential.
+``sercaplayout.measure.thd`` reads y[n] at 0.98 us of each period and
+gives thd_db from its DFT, with harmonics 2 to 10 each taken on the bin
+that it folds to. As a second source in every run, ngspice's linearize
+takes the same 256 samples on a 1 us grid from 30.98 us, and its fourier,
+with the record's frequency (fs/256) as fundamental, gives the tone as
+line 15 and harmonic h as line 15 h (thd_fourier_db).
+
+A first version of the bench ran fourier on the continuous output
+instead. It gave -66.8 dB at tt against -84.2 dB from y[n], because the
+continuous waveform also carries the slewing of each phi2 transition,
+which the read at 0.98 us does not see. The bench therefore analyses the
+samples.
+
+2.3 Maximum time step
+---------------------
+
+Every deck of the section sets a maximum time step of 5 ns. The response
+bench at ff was run once with 2, 5 and 10 ns (``signoff sim``, the 2 and
+10 ns decks as copies outside the tree). coefficient_error read 0.2576,
+0.2405 and 0.2550, gain_dev_db 0.0178, 0.0178 and 0.0189 dB, and
+phase_dev_deg 0.0931, 0.0947 and 0.0931 deg. The numerical spread of the
+coefficient figure is therefore about 0.02, or 1.2e-5 in k. The 10 ns run
+took 114 s against 148 s at 5 ns.
+
+3. Results on the schematic
+===========================
+
+The figures below were measured on the schematic (the ROW/schematic
+items) by the timed ``signoff run signoff/allpass.toml -j 2`` of section
+5, on the tree of commit 6b1a9b9. The response and thd figures are those
+of the rows and of the post scripts' logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff
+     - ss
+     - limit
+   * - gain deviation (dB)
+     - 0.0167
+     - 0.0178
+     - 0.0168
+     - 0.2
+   * - phase deviation (deg)
+     - 0.0815
+     - 0.0947
+     - 0.0770
+     - 1.0
+   * - coefficient_error
+     - 0.350
+     - 0.240
+     - 0.388
+     - 1.0
+   * - supply current (uA)
+     - 119.35
+     - 130.82
+     - 107.98
+     - 150
+   * - THD at 0.6 Vpp (dB)
+     - -84.22
+     - -83.82
+     - -85.74
+     - -50
+   * - THD by ngspice's fourier (dB)
+     - -84.23
+     - -83.75
+     - -85.73
+     - none
+   * - tone at the output (V peak)
+     - 0.2994
+     - 0.2994
+     - 0.2994
+     - none
+
+Every figure meets its limit at every corner. The worst gain deviation
+lies at the lowest tone (bin 5), and the worst phase deviation at bin 9,
+at every corner. The fitted k, pole and zero are given below beside the scipy value
+and the window of the coefficient row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k fitted to the phase
+     - pole
+     - zero
+     - gain g
+   * - tt
+     - 0.642422
+     - 0.642073
+     - 0.642772
+     - 0.999212
+   * - ff
+     - 0.642348
+     - 0.641973
+     - 0.642716
+     - 0.999140
+   * - ss
+     - 0.642447
+     - 0.642090
+     - 0.642805
+     - 0.999224
+   * - scipy, 9/14 and window
+     - 0.642187
+     - 9/14 = 0.642857
+     - window 0.641517 to 0.642857
+     -
+
+3.1 Pole and zero
+-----------------
+
+The pole lies 0.00078 (tt), 0.00088 (ff) and 0.00077 (ss) below 9/14.
+With the OTA's measured dc gain (64.85, 63.86 and 65.64 dB at 0.6 V
+output, doc/ota.rst), the charge equation of the architecture plan,
+section 4.1, gives 1.06/A, or 0.00060, 0.00068 and 0.00055. The measured
+shift is therefore 1.3 to 1.4 times the plan's. The charge equation leaves
+out the hold phase, in which Cn samples an output that the OTA holds
+through Ch with its own finite-gain error, and the settling of each phi2.
+Neither was separated by a run. The zero lies 0.00009 (tt), 0.00014 (ff)
+and 0.00005 (ss) below 9/14, where the plan's equation leaves it
+unchanged. Its cause (switch charge, or coupling of the Cn plates) was
+not traced, because the coefficient stays within the window.
+
+The phase-fitted k equals the mean of the fitted pole and zero within
+4e-6 at every corner, so k moves by about half the pole's shift. This is
+the rate of -0.53/A that the reviewer's model of the booster review gave,
+rather than -0.85/A of the behavioural run. The coefficient sits 0.24 to
+0.39 of the rounding error above the scipy value, inside the window,
+and its numerical spread (section 2.3) is about 0.02.
+
+3.2 Planted fault extra_unit_both
+---------------------------------
+
+The fault adds one unit to the n group of side p in the schematic, so
+that side's ratio is 10/14 (``tests/faults/extra_unit_both.patch``). A
+run of ``signoff run signoff/allpass.toml --only faults`` on the tree of
+commit 6b1a9b9 found it in phase_deviation/schematic at 6.77 to 6.79 deg
+over tt, ff and ss, against 1.0 deg. An ideal section whose differential
+response is the mean of one side at 10/14 and the other at 9/14 gives
+7.46 deg at bin 5. The layout half of the fault comes with the section
+layout.
+
+4. Second sources
+=================
+
+Each kind of figure is compared once with a hand calculation or a second
+simulation, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second source
+     - result
+   * - gain and phase
+     - the ideal H of 9/14 at bin 25 (z^-1 = -j) by hand, against
+       ``response.ideal``
+     - ``tests/test_response_measure.py::test_ideal_at_quarter_rate_by_hand``;
+       |H| = 1 and phase -90 - 2 atan k = -155.47 deg
+   * - gain and phase
+     - the tone of bin 25 alone (``benches/response_tone.sp``, same
+       stimulus otherwise), run by ``signoff sim signoff/allpass.toml
+       response_tone --schematic --corner tt``
+     - H at bin 25 alone: gain -0.0042 dB, phase error +0.0341 deg. In the
+       11-tone run at tt: -0.0042 dB and +0.0349 deg
+   * - coefficient_error
+     - synthetic responses of known k, and of a pole apart from the zero,
+       through the same fits
+     - ``tests/test_response_measure.py::test_known_coefficient_fitted``
+       and ``test_pole_and_zero_fitted_apart``
+   * - coefficient_error
+     - y[n] paired one and three samples late against x[n]
+     - ``test_late_pairing_shows``: a phase error of -360 d b/100 degrees
+       at bin b for a delay of d samples
+   * - thd_db
+     - a synthetic y[n] with a second harmonic at -70 dB and a third at
+       -60 dB, and one with a ninth harmonic that folds
+     - ``test_thd_of_known_harmonics`` and ``test_folded_harmonic_counted``
+   * - thd_db
+     - ngspice's fourier of the same samples in every run
+     - within 0.07 dB of thd_db at every corner (section 3)
+
+The capratio bench's k_effective of the extracted arrays is the other
+second source of the coefficient that the architecture plan names. It
+needs the section's layout, so it is not compared here. The arrays alone
+give k_effective = 0.642845 at tt (doc/primitives.rst).
+
+5. Sign-off time on two cores
+=============================
+
+TIMING
+
+6. Not covered
+==============
+
+NOT_COVERED
