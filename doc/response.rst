@@ -90,8 +90,9 @@ samples.
 ---------------------
 
 Every deck of the section sets a maximum time step of 5 ns. The response
-bench at ff was run once with 2, 5 and 10 ns (``signoff sim``, the 2 and
-10 ns decks as copies outside the tree). coefficient_error read 0.2576,
+bench at ff was run once with 2, 5 and 10 ns (``signoff sim`` on the
+working tree that became commit 6b1a9b9, the 2 and 10 ns decks as copies
+outside the tree). coefficient_error read 0.2576,
 0.2405 and 0.2550, gain_dev_db 0.0178, 0.0178 and 0.0189 dB, and
 phase_dev_deg 0.0931, 0.0947 and 0.0931 deg. The numerical spread of the
 coefficient figure is therefore about 0.02, or 1.2e-5 in k. The 10 ns run
@@ -209,10 +210,11 @@ and its numerical spread (section 2.3) is about 0.02.
 ---------------------------------
 
 The fault adds one unit to the n group of side p in the schematic, so
-that side's ratio is 10/14 (``tests/faults/extra_unit_both.patch``). A
-run of ``signoff run signoff/allpass.toml --only faults`` on the tree of
-commit 6b1a9b9 found it in phase_deviation/schematic at 6.77 to 6.79 deg
-over tt, ff and ss, against 1.0 deg. An ideal section whose differential
+that side's ratio is 10/14 (``tests/faults/extra_unit_both.patch``). The
+timed run of section 5 on commit 6b1a9b9 found it in
+phase_deviation/schematic at 6.77 to 6.79 deg over tt, ff and ss, against
+1.0 deg. In the CI run on commit 25082d3 it was one of the three faults
+caught (faults 3 of 4, cmfb_quarter being the listed miss). An ideal section whose differential
 response is the mean of one side at 10/14 and the other at 9/14 gives
 7.46 deg at bin 5. The layout half of the fault comes with the section
 layout.
@@ -239,7 +241,8 @@ simulation, as listed below.
        stimulus otherwise), run by ``signoff sim signoff/allpass.toml
        response_tone --schematic --corner tt``
      - H at bin 25 alone: gain -0.0042 dB, phase error +0.0341 deg. In the
-       11-tone run at tt: -0.0042 dB and +0.0349 deg
+       11-tone run at tt: -0.0042 dB and +0.0349 deg. Both runs were made
+       on the working tree that became commit 6b1a9b9
    * - coefficient_error
      - synthetic responses of known k, and of a pole apart from the zero,
        through the same fits
@@ -265,9 +268,98 @@ give k_effective = 0.642845 at tt (doc/primitives.rst).
 5. Sign-off time on two cores
 =============================
 
-TIMING
+The plan budgets 80 CPU-minutes for the whole sign-off on two cores
+(architecture plan, section 8), of which 10 are for the response, thd,
+startup and pd benches at three corners and 25 for the planted faults. A
+whole ``signoff run signoff/allpass.toml -j 2`` was timed on two cores of
+this machine (``taskset -c 0,1``), under ``/usr/bin/time``, twice. The
+times of each check are those of the run's report, and the CPU time is
+that of the whole process tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - drc, lvs, pex (s)
+     - spec (s)
+     - faults (s)
+     - wall (min)
+     - CPU (min)
+   * - commit 6b1a9b9, startup bench with three CMFB sizes
+     - 217
+     - 1638
+     - 1092
+     - 45.5
+     - 83.4
+   * - commit 25082d3, startup bench at full size only
+     - 168
+     - 1305
+     - 719
+     - 33.7
+     - 58.5
+
+drc, lvs and pex run side by side, so their times overlap. Each run
+shared the machine's other six cores with other work (a faults-only
+sign-off during the first, a CI run during the second). In the first
+run the section benches took the CPU times below, each the sum over
+tt, ff and ss (and 85 C for pd) of the time from the writing of each
+run's deck to the last line of its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated time per run (us)
+     - CPU (s)
+   * - response
+     - 131
+     - 619
+   * - thd
+     - 287
+     - 1272
+   * - startup, three CMFB sizes
+     - 6 x 38
+     - 941
+   * - pd, 27 C and 85 C
+     - 14
+     - 89
+   * - ota_gain, ota_step, cmfb
+     - 1 to 16
+     - 139
+
+These benches alone take 51 CPU-minutes against the 10 that the plan
+gives them, because the section simulates at about 1.5 s of CPU per
+microsecond with a 5 ns maximum step, five times the 0.3 s that the
+plan's probe runs gave. The faults add the response or startup bench at
+three corners each (bias_mirror_double and extra_unit_both through the
+response bench, cmfb_quarter through startup). The half and quarter
+start-up cases feed no row, so they were moved to a bench of their own
+(startup_cmfb) that ``signoff run`` leaves out, which removes four of the
+six 38 us transients from the spec and from cmfb_quarter. The second run
+took 58.5 CPU-minutes and 33.7 minutes on two cores, inside the plan's
+total of 80 CPU-minutes and the 60 minutes of CI. Its response, thd,
+startup and pd benches still took 37 CPU-minutes (528, 1267, 336 and
+98 s) against their 10, and the faults at most 24 (twice their 719 s)
+against 25 with no layout rebuilt or extracted. The noise and mc
+benches, with 22 CPU-minutes of the budget, and the layout halves of the
+faults do not exist yet. The budget of R6 is
+therefore not met, and it stands in the pending list as
+sercaplayout:ci:signoff_time with these figures. A 10 ns maximum step
+would save about a quarter of the simulation time (section 2.3).
 
 6. Not covered
 ==============
 
-NOT_COVERED
+The items below were not run or not built in this step.
+
+* The response and thd benches on the extracted netlist, the capratio
+  comparison of the coefficient and the layout half of extra_unit_both
+  wait for the section layout (step 7).
+* Mismatch, the fs and sf corners, and temperatures other than 27 C were
+  not simulated for the response, thd and coefficient figures.
+* The pole and zero shifts beyond the plan's charge equation (section
+  3.1) were not separated into their causes.
+* The single-tone comparison was run at tt only, and the time-step
+  comparison at ff only.
+* Distortion was measured at one tone and one level. Larger swings and
+  other input frequencies were not run.
