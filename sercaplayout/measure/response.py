@@ -1,16 +1,8 @@
 # ----------------------------------------------------------------------
 # measure/response.py  All-pass response of the section from its samples
 # ----------------------------------------------------------------------
-# x[n] and y[n] are read at the same instant of each period, 0.98 us
-# (plan section 4.1), so H = DFT(y)/DFT(x) at the tone bins carries no
-# fractional delay. The ideal is H(z) = (z^-1 - k)/(1 - k z^-1) with the
-# rounded ratio k = n/m of the design file; the coefficient is the single
-# k of that model whose phase fits the measured phase best (plan section
-# 3), and the pole, zero and gain are fitted apart by linear least
-# squares on H (1 - p z^-1) = g z^-1 - g q.
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 
@@ -70,7 +62,11 @@ def sample(time_us, values, instants, what):
 
 
 def read_samples(path, conditions, vectors=VECTORS):
-    """x[n] and y[n] of a wrdata file with time, the differential input and the differential output."""
+    """x[n] and y[n] of a wrdata file with time, the differential input and the differential output.
+
+    Both are read at the same instant of each period, so H = DFT(y)/DFT(x)
+    carries no fractional delay.
+    """
     names, data = spiceout.read_wrdata(path)
     time_us = data[:, 0] * 1e6
     instants = read_instants(conditions)

@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------
 # measure/thd.py  Total harmonic distortion of the section's output
 # ----------------------------------------------------------------------
-# thd_db comes from the DFT of y[n], read at 0.98 us of each period over
-# a coherent record: the tone sits on one bin, and each harmonic on the
-# bin it folds to. As a second source, thd_fourier_db takes the same
-# harmonics from ngspice's fourier of the continuous output over the same
-# record, analysed with the record's frequency (fs/256) as fundamental, so
-# that the tone is its line 15 and harmonic h its line 15 h.
 
 import argparse
 import re
@@ -62,6 +56,9 @@ def thd_db(y, tone_bin=BIN, record=RECORD, harmonics=HARMONICS):
     return 10.0 * np.log10(power / tone ** 2)
 
 
+# The deck runs fourier on the 256 samples with the record's frequency
+# (fs/256) as fundamental, so the tone is its line 15 and harmonic h its
+# line 15 h.
 def read_fourier(text, vector):
     """{line: magnitude} of ngspice's fourier table of one vector in a log."""
     lines = text.splitlines()
@@ -119,8 +116,8 @@ def measure(y, log_text, tone_bin=BIN, record=RECORD, harmonics=HARMONICS, vecto
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sercaplayout.measure.thd",
-                                     description=f"THD of y[n] from {RECORD_FILE} and of the continuous output "
-                                                 "from the fourier table in run.log, in $SIGNOFF_DIR.")
+                                     description=f"THD of y[n] from {RECORD_FILE}, and from the fourier table "
+                                                 "of the same samples in run.log, in $SIGNOFF_DIR.")
     parser.add_argument("--record", help=f"wrdata file (default $SIGNOFF_DIR/{RECORD_FILE})")
     parser.add_argument("--log", help="run log (default $SIGNOFF_DIR/run.log)")
     parser.add_argument("--first-period", type=int, default=31, help="first recorded period")
