@@ -45,16 +45,18 @@ ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include $(BUILD)/design.mk
 endif
 
-cells: $(CELLS)
+# the section's n/m is held against the coefficient step's window
+cells: $(CELLS) $(BUILD)/coefficients.json
 
 # section rectangle against the main unit side, from arrays built in memory
 floorplan: $(FLOORPLAN)
 
-# elliptic lowpass, its all-pass branches and the section's ratio n/m
+# the design's lowpass, its all-pass branches, the ratio n/m and its window,
+# and the section's n/m held against that window
 coefficients: $(BUILD)/coefficients.json
 
-$(BUILD)/coefficients.json: sercaplayout/coefficients.py tests/fixtures/printed_coefficients.toml | $(VENV_DONE)
-	$(PY) -m sercaplayout.coefficients --json $@
+$(BUILD)/coefficients.json: $(DESIGN_STAMP) $(LIBRARY_SOURCES) $(LEAF_SOURCES) tests/fixtures/printed_coefficients.toml | $(VENV_DONE)
+	$(PY) -m sercaplayout.coefficients $(DESIGN) --json $@
 
 # OTA and section netlists, sizes substituted from the design file
 SCHEMATICS := $(BUILD)/spice/ota.spice $(BUILD)/spice/allpass_section.spice
@@ -102,6 +104,7 @@ tables:
 	rm -f $(FLOORPLAN)
 	$(MAKE) floorplan TABLES=1
 	$(PY) -m sercaplayout.cli placement $(DESIGN) main cmfb --out doc/generated/array_placement.rst
+	$(PY) -m sercaplayout.insets --table doc/generated/cmim_insets.rst
 
 signoff: cells schematics | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

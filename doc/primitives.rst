@@ -284,7 +284,10 @@ A 12 um unit is 217.92 fF at the typical corner (1.5 fF/um2 of area and
 0.04 fF/um of edge). The array refuses a group of zero, negative or
 fractional size, more units than the grid holds, an odd number of sites,
 a unit side that the cmim leaf check refuses, and a section role that
-names no group.
+names no group. A section must name each of the roles m, n and h once,
+each with its own group, so a section that leaves a role out or gives
+two roles one group is refused. A count written as a boolean is refused
+and reported as the design file spells it (true or false).
 
 4.2 Placement
 -------------
@@ -321,13 +324,36 @@ written by ``make tables``.
 ----------
 
 The site pitch is the unit side plus 2.0 um, which leaves 0.8 um between
-the Metal5 bottom plates (Mn.f asks 0.6 um for wide metal) and 2.66 um
-between the TopMetal1 plates. No bus runs between the units. The top
-plates of a row are joined by TopMetal2 lines over the row, one line for
-each group present in the row, with a TopVia2 onto the plate of every
-unit of that group. A 12 um unit holds three such lines (2 um wide on a
-4 um pitch, each via 0.5 um inside the plate), and a 10 um unit two. The
-bottom plates are joined by Metal4 lines under the row, one for each
+the Metal5 bottom plates (Mn.f asks 0.6 um for wide metal). No bus runs
+between the units. The top plates of a row are joined by TopMetal2 lines
+over the row, one line for each group present in the row, with a TopVia2
+onto the plate of every unit of that group, at the unit's centre.
+
+The kit's cmim PCell draws its TopMetal1 plate at an inset from the MIM
+edge that follows its grid of Vmim vias, so the inset changes with the
+side in steps of 1.26 um. Between 5 and 30 um it runs from -0.06 um (the
+plate 0.06 um outside MIM) to 0.57 um, and the TopMetal1 plates of two
+neighbouring units are 1.88 to 3.14 um apart (TM1.b asks 1.64 um). The
+line slots over a unit are therefore taken from the plate of its own
+drawn leaf. Each TopVia2 must lie 0.5 um inside the plate (TV2.c), and
+each 2 um line (TM2.a) must keep 1 um inside its site, so that the lines
+of neighbouring rows stay 2 um apart (TM2.b). The slots lie on a 4 um
+pitch, centred in the room that these limits leave. A leaf whose plate
+leaves no slot, or cannot enclose the via at the unit's centre, is
+refused with the rule named. No side from 5 to 30 um is refused.
+
+The table below gives the plate inset at each edge and the number of
+top-plate lines for every whole side from 5 to 30 um, with the least and
+greatest inset on the 5 nm grid. It is written by ``make tables``
+(``python -m sercaplayout.insets``), which draws the kit's cmim PCell
+for every side in one KLayout run. The test suite draws the whole sides
+again, and compares them with the leaves drawn one by one for the test
+cells.
+
+.. include:: generated/cmim_insets.rst
+
+A 12 um unit holds three lines, as does a 10 um unit, whose plate lies
+0.04 um outside MIM. The bottom plates are joined by Metal4 lines under the row, one for each
 group, with a two by two array of Via4 up to the plate of each unit.
 Each Metal4 line lies halfway between two TopMetal2 lines, so that a top
 line never lies straight above a bottom line where the two cross the gap
@@ -351,9 +377,52 @@ MIM, which ties the two plates of the ring together.
 
 The test cells main_array and cmfb_array hold one array each, and
 cap_arrays holds both as the section places them, the CMFB array 6 um
-below the main array. The three cells pass the kit's KLayout DRC and the
-LVS by Magic and netgen in ``signoff run``, and the kit's KLayout LVS
-(``make klvs``). For the kit's deck, a dummy unit whose two terminals lie
+below the main array. Four more cells try units of other sides, each in
+its own array, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit side (um)
+     - plate inset (um)
+     - top-plate lines
+     - sites inside the ring
+     - groups per side
+   * - array_unit6
+     - 6.0
+     - 0.48
+     - 1
+     - 12 by 2
+     - ua 8, ub 4
+   * - array_unit16
+     - 16.0
+     - 0.44
+     - 4
+     - 4 by 4
+     - va 3, vb 5
+   * - array_inset_least
+     - 6.18
+     - -0.06
+     - 2
+     - 6 by 2
+     - la 2, lb 4
+   * - array_inset_greatest
+     - 6.175
+     - 0.565 to 0.57
+     - 1
+     - 8 by 2
+     - ga 4, gb 4
+
+The last two take the first sides of the least and greatest inset in the
+table of section 4.3, and a test holds them to that table. A unit with
+one line holds one group in each row, so those arrays are two columns
+wide. Arrays of 6, 6.175, 6.18, 10, 12 and 16 um units are built and
+signed off. Arrays of 13 and 14 um units are built in memory for the
+floorplan only (doc/floorplan.rst).
+
+The seven cells pass the kit's KLayout DRC and the LVS by Magic and
+netgen in ``signoff run``, and the kit's KLayout LVS (``make klvs``). For the kit's deck, a dummy unit whose two terminals lie
 on one net is left out of the schematic, because the deck's extractor
 does not report a device shorted on itself.
 
@@ -646,6 +715,14 @@ layout rules (``make rules``, doc/rules.rst).
      - the CMFB array (cc 4, cs 4 per side, 10 um units, 4 by 4 in a dummy ring)
    * - cap_arrays
      - both arrays, the CMFB array below the main array; the capratio bench reads this cell
+   * - array_unit6
+     - an array of 6 um units (ua 8, ub 4 per side, 12 by 2), one top-plate line over each unit
+   * - array_unit16
+     - an array of 16 um units (va 3, vb 5 per side, 4 by 4), four top-plate lines over each unit
+   * - array_inset_least
+     - an array of 6.18 um units, whose plate lies 0.06 um outside MIM (la 2, lb 4 per side, 6 by 2)
+   * - array_inset_greatest
+     - an array of 6.175 um units, whose plate lies up to 0.57 um inside MIM (ga 4, gb 4 per side, 8 by 2)
    * - pair_pmos
      - the OTA's pmos input pair as a first size: 8 um a side in four fingers, L 0.5 um, one dummy at each end
    * - pair_nmos_plain

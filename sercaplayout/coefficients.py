@@ -4,23 +4,26 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import tempfile
 import tomllib
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import signal
 
+from sercaplayout import cells, design as designmod
+
 GENERATOR = "sercaplayout.coefficients"
 FIXTURE   = Path("tests") / "fixtures" / "printed_coefficients.toml"
 
-ORDER       = 5
-RIPPLE      = 0.1      # dB, passband
-ATTENUATION = 40.0     # dB, stopband
-PASSBAND    = 0.2      # edge, fraction of pi
-STOPBAND    = 0.3      # edge, fraction of pi
+KINDS       = ("elliptic",)
+ORDERS      = (3, 5, 7)
+ORDER_WORDS = {3: "Third", 5: "Fifth", 7: "Seventh"}
+FILTER_KEYS = ("kind", "order", "ripple", "attenuation", "passband", "stopband")
 
 NAMES          = ("a", "alpha1_upper", "alpha2_upper", "alpha1_lower", "alpha2_lower")
 PRINTED_DIGITS = 4
@@ -29,8 +32,11 @@ HALF_UNIT      = 0.5 * UNIT
 
 RATIO_TOLERANCE  = 0.002    # of k
 RATIO_M_LIMIT    = 40
+RATIO_SLACK      = 1e-12    # float rounding of n/m against the window edges
 GRID_INTERVALS   = 100000   # uniform over 0 to pi
+GRID_SLACK       = 1e-9     # of a grid step, for edges that fall on a grid point
 BRANCH_AGREEMENT = 1e-9     # magnitude
+SPEC_SLACK       = 1e-6     # dB, float rounding of the equiripple extremes
 
 
 class CoefficientError(ValueError):
@@ -38,28 +44,123 @@ class CoefficientError(ValueError):
 
 
 # ----------------------------------------------------------------------
+# Filter of the design file
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Filter:
+    kind:        str
+    order:       int
+    ripple:      float      # dB, passband
+    attenuation: float      # dB, stopband
+    passband:    float      # edge, fraction of pi
+    stopband:    float      # edge, fraction of pi
+
+    def call(self):
+        return f"scipy.signal.ellip({self.order}, {self.ripple:g}, {self.attenuation:g}, {self.passband:g})"
+
+    def describe(self):
+        return (f"{self.kind}, order {self.order}, ripple {self.ripple:g} dB to {self.passband:g} pi, "
+                f"attenuation {self.attenuation:g} dB from {self.stopband:g} pi")
+
+
+# the article's filter, the only one with printed values
+ARTICLE = Filter("elliptic", 5, 0.1, 40.0, 0.2, 0.3)
+
+
+def read_filter(design, path):
+    """The [filter] table of a loaded design file, checked."""
+    table = design.get("filter")
+    if table is None:
+        raise CoefficientError(f"{path}: no [filter] table; the coefficient step needs "
+                               f"{', '.join(FILTER_KEYS)}")
+    if not isinstance(table, dict):
+        raise CoefficientError(f"{path}: filter must be a table of {', '.join(FILTER_KEYS)}, not {table!r}")
+    where = f"{path}: [filter]"
+
+    unknown = sorted(set(table) - set(FILTER_KEYS))
+    if unknown:
+        raise CoefficientError(f"{where} has the unknown key {', '.join(unknown)}; "
+                               f"it takes {', '.join(FILTER_KEYS)}")
+    missing = [key for key in FILTER_KEYS if key not in table]
+    if missing:
+        raise CoefficientError(f"{where} has no {', '.join(missing)}")
+
+    kind = table["kind"]
+    if kind not in KINDS:
+        raise CoefficientError(f"{where} kind {kind!r} is not supported; supported kinds: {', '.join(KINDS)}")
+
+    order = table["order"]
+    if isinstance(order, bool) or not isinstance(order, int):
+        raise CoefficientError(f"{where} order must be a whole number, not {order!r}")
+    if order not in ORDERS:
+        raise CoefficientError(f"{where} order {order} is not supported; the split into a branch with the real "
+                               f"pole and a branch of second-order sections needs an odd order, and orders "
+                               f"{', '.join(str(o) for o in ORDERS[:-1])} and {ORDERS[-1]} are supported")
+
+    for key in ("ripple", "attenuation", "passband", "stopband"):
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CoefficientError(f"{where} {key} must be a finite number, not {value!r}")
+    for key in ("ripple", "attenuation"):
+        if not table[key] > 0:
+            raise CoefficientError(f"{where} {key} must be a positive number of dB, not {table[key]!r}")
+    passband, stopband = table["passband"], table["stopband"]
+    if not 0 < passband < stopband < 1:
+        raise CoefficientError(f"{where} passband {passband!r} and stopband {stopband!r} must satisfy "
+                               "0 < passband < stopband < 1 (edges as fractions of pi)")
+
+    return Filter(kind, order, float(table["ripple"]), float(table["attenuation"]),
+                  float(passband), float(stopband))
+
+
+# ----------------------------------------------------------------------
 # Lowpass and its all-pass branches
 # ----------------------------------------------------------------------
 
-def lowpass():
-    return signal.ellip(ORDER, RIPPLE, ATTENUATION, PASSBAND)
+def lowpass(spec):
+    # Warnings are silenced because a filter that scipy cannot design comes back
+    # as NaN, which the check below refuses with a message.
+    try:
+        with np.errstate(all="ignore"):
+            numerator, denominator = signal.ellip(spec.order, spec.ripple, spec.attenuation, spec.passband)
+    except (ValueError, ArithmeticError) as error:
+        raise CoefficientError(f"{spec.call()} failed: {error}") from None
+    if not (np.all(np.isfinite(numerator)) and np.all(np.isfinite(denominator))):
+        raise CoefficientError(f"{spec.call()} gave coefficients that are not finite")
+    return numerator, denominator
+
+
+def pair_names(branch, count):
+    """alpha1 and alpha2 names of a branch's pairs, outer first; pairs after the outer one are numbered."""
+    suffixes = ["" if index == 1 else f"_{index}" for index in range(1, count + 1)]
+    return [(f"alpha1_{branch}{suffix}", f"alpha2_{branch}{suffix}") for suffix in suffixes]
 
 
 def branch_coefficients(denominator):
     """a, alpha1 and alpha2 of both branches, from the poles split alternately by angle."""
     poles = np.roots(denominator)
-    poles = poles[np.argsort(np.angle(poles))]
-    upper, lower = poles[0::2], poles[1::2]
-    real = upper[np.argmin(np.abs(upper.imag))]
-    outer = upper[np.argmax(upper.imag)]
-    inner = lower[np.argmax(lower.imag)]
-    return {
-        "a":            1.0 - real.real,
-        "alpha1_upper": 2.0 - 2.0 * outer.real,
-        "alpha2_upper": 1.0 - abs(outer) ** 2,
-        "alpha1_lower": 2.0 - 2.0 * inner.real,
-        "alpha2_lower": 1.0 - abs(inner) ** 2,
-    }
+    index = int(np.argmin(np.abs(poles.imag)))
+    real = poles[index].real
+    upper_half = [p for i, p in enumerate(poles) if i != index and p.imag > 0]
+    if len(upper_half) != (len(poles) - 1) // 2:
+        raise CoefficientError(f"the {len(poles)} poles of the lowpass are not one real pole and "
+                               f"{(len(poles) - 1) // 2} complex pairs")
+
+    # The real pole and one pole of each pair, by angle from 0 to pi
+    ordered = sorted([(np.angle(p), p) for p in upper_half] + [(0.0 if real > 0 else np.pi, None)],
+                     key=lambda item: item[0])
+    place = next(i for i, (_, p) in enumerate(ordered) if p is None)
+    upper = [p for i, (_, p) in enumerate(ordered) if i % 2 == place % 2 and p is not None]
+    lower = [p for i, (_, p) in enumerate(ordered) if i % 2 != place % 2]
+
+    coefficients = {"a": 1.0 - real}
+    for branch, pairs in (("upper", upper), ("lower", lower)):
+        pairs = sorted(pairs, key=np.angle, reverse=True)
+        for (alpha1, alpha2), pole in zip(pair_names(branch, len(pairs)), pairs):
+            coefficients[alpha1] = 2.0 - 2.0 * pole.real
+            coefficients[alpha2] = 1.0 - abs(pole) ** 2
+    return coefficients
 
 
 def first_order(k, w):
@@ -73,11 +174,20 @@ def second_order(alpha1, alpha2, w):
     return (zi ** 2 - c1 * zi + c2) / (1.0 - c1 * zi + c2 * zi ** 2)
 
 
+def branch_sections(coefficients, branch, w):
+    """Product of a branch's second-order sections."""
+    product = np.ones_like(w, dtype=complex)
+    for name, alpha1 in coefficients.items():
+        if name.startswith(f"alpha1_{branch}"):
+            product = product * second_order(alpha1, coefficients["alpha2" + name[len("alpha1"):]], w)
+    return product
+
+
 def branch_response(coefficients, w, k=None):
     """Half the sum of the upper branch (first and second order) and the lower branch."""
     k = 1.0 - coefficients["a"] if k is None else k
-    upper = first_order(k, w) * second_order(coefficients["alpha1_upper"], coefficients["alpha2_upper"], w)
-    lower = second_order(coefficients["alpha1_lower"], coefficients["alpha2_lower"], w)
+    upper = first_order(k, w) * branch_sections(coefficients, "upper", w)
+    lower = branch_sections(coefficients, "lower", w)
     return 0.5 * (upper + lower)
 
 
@@ -85,12 +195,24 @@ def grid():
     return np.pi * np.arange(GRID_INTERVALS + 1) / GRID_INTERVALS
 
 
-def band_figures(response):
+def band_figures(response, spec):
     """Passband ripple and minimum stopband attenuation (dB) of a response on grid()."""
     level = 20.0 * np.log10(np.abs(response))
-    passband = level[: round(PASSBAND * GRID_INTERVALS) + 1]
-    stopband = level[round(STOPBAND * GRID_INTERVALS):]
+    passband = level[: math.floor(spec.passband * GRID_INTERVALS + GRID_SLACK) + 1]
+    stopband = level[math.ceil(spec.stopband * GRID_INTERVALS - GRID_SLACK):]
     return float(passband.max() - passband.min()), float(-stopband.max())
+
+
+def specification_misses(spec, ripple, stopband):
+    """The figures of the ideal lowpass that miss the filter's own ripple or attenuation."""
+    misses = []
+    if ripple > spec.ripple + SPEC_SLACK:
+        misses.append(f"passband ripple {ripple:.6f} dB up to {spec.passband:g} pi, "
+                      f"over the {spec.ripple:g} dB of [filter] ripple")
+    if stopband < spec.attenuation - SPEC_SLACK:
+        misses.append(f"stopband attenuation {stopband:.6f} dB from {spec.stopband:g} pi, "
+                      f"short of the {spec.attenuation:g} dB of [filter] attenuation")
+    return misses
 
 
 # ----------------------------------------------------------------------
@@ -160,34 +282,102 @@ def nearest_ratio(target, tolerance=RATIO_TOLERANCE, m_limit=RATIO_M_LIMIT):
     return best
 
 
+def window(k_scipy, k_rounded):
+    """The coefficient window: k scipy less the rounding error, up to n/m, lower edge first."""
+    error = k_rounded - k_scipy
+    return tuple(sorted((k_scipy - error, k_rounded)))
+
+
+def in_window(ratio, low, high):
+    return low - RATIO_SLACK <= ratio <= high + RATIO_SLACK
+
+
+# ----------------------------------------------------------------------
+# Section of the design file
+# ----------------------------------------------------------------------
+
+def section_ratios(design, path):
+    """(array, n group, m group, n units, m units) of every [capacitor_array] table with a section."""
+    tables = design.get("capacitor_array", {})
+    if not isinstance(tables, dict):
+        raise CoefficientError(f"{path}: capacitor_array must hold one table per array")
+    found = []
+    for array_name, table in tables.items():
+        if not isinstance(table, dict):
+            raise CoefficientError(f"{path}: [capacitor_array.{array_name}] is not a table")
+        if "section" not in table:
+            continue
+        for role in ("n", "m"):
+            if not isinstance(table["section"], dict) or role not in table["section"]:
+                raise CoefficientError(f"{path}: the section of [capacitor_array.{array_name}] names no group "
+                                       f"for role {role}, so its n/m cannot be held against the k window")
+        try:
+            params = cells.array_params(design, array_name)
+        except cells.CellError as error:
+            raise CoefficientError(f"{path}: {error}") from None
+        roles, units = dict(params.section), dict(params.groups)
+        found.append((array_name, roles["n"], roles["m"], units[roles["n"]], units[roles["m"]]))
+    return found
+
+
+def section_checks(sections, result, path):
+    """A line for every section ratio and an error for each one outside the k window."""
+    low, high = result["window_low"], result["window_high"]
+    chosen = f"{result['n']}/{result['m']} = {result['k_rounded']:.6f}"
+    if not sections:
+        return [f"No [capacitor_array] table of {path} has a section with roles m and n; "
+                "no section ratio to hold against the k window"], []
+    lines, errors = [], []
+    for array_name, n_group, m_group, n, m in sections:
+        ratio = f"n/m = {n_group}/{m_group} = {n}/{m} = {n / m:.6f}"
+        if in_window(n / m, low, high):
+            lines.append(f"Section of [capacitor_array.{array_name}]: {ratio}, inside the k window "
+                         f"{low:.6f} to {high:.6f}")
+        else:
+            errors.append(f"{path}: the section of [capacitor_array.{array_name}] has {ratio}, outside the "
+                          f"k window {low:.6f} to {high:.6f} of the coefficient step, which chose n/m = {chosen}")
+    return lines, errors
+
+
 # ----------------------------------------------------------------------
 # Whole step
 # ----------------------------------------------------------------------
 
-def compute(fixture):
-    numerator, denominator = lowpass()
-    designed = branch_coefficients(denominator)
-    printed = load_printed(fixture)
+def compute(spec, fixture, source):
+    """Every figure of the step for one filter; source names the design file in messages."""
+    try:
+        numerator, denominator = lowpass(spec)
+        designed = branch_coefficients(denominator)
+        k_scipy = 1.0 - designed["a"]
+        if not 0 < k_scipy < 1:
+            raise CoefficientError(f"the real pole lies at {k_scipy:.6f}; the first-order section "
+                                   "realises only 0 < k = n/m < 1")
+        n, m = nearest_ratio(k_scipy)
+    except CoefficientError as error:
+        raise CoefficientError(f"{source}: [filter] {spec.describe()}: {error}") from None
+    printed = load_printed(fixture) if spec == ARTICLE else None
 
     w = grid()
     ideal = branch_response(designed, w)
     reference = signal.freqz(numerator, denominator, worN=w)[1]
     branch_error = float(np.max(np.abs(np.abs(ideal) - np.abs(reference))))
 
-    k_scipy = 1.0 - designed["a"]
-    n, m = nearest_ratio(k_scipy)
     k_rounded = n / m
     error = k_rounded - k_scipy
-    low, high = sorted((k_scipy - error, k_rounded))
+    low, high = window(k_scipy, k_rounded)
 
-    ripple_ideal, stopband_ideal = band_figures(ideal)
-    ripple_rounded, stopband_rounded = band_figures(branch_response(designed, w, k_rounded))
+    ripple_ideal, stopband_ideal = band_figures(ideal, spec)
+    ripple_rounded, stopband_rounded = band_figures(branch_response(designed, w, k_rounded), spec)
     return {
         "generator":           GENERATOR,
-        "filter":              f"scipy.signal.ellip({ORDER}, {RIPPLE:g}, {ATTENUATION:g}, {PASSBAND:g})",
+        "filter":              spec.call(),
+        "filter_parameters":   asdict(spec),
+        "printed_source":      (f"{fixture} (Gomes and Petraglia, section 3.2)" if printed
+                                else "no printed values exist for this filter"),
         "scipy":               designed,
         "printed":             printed,
-        "agreement":           {name: agreement(designed[name], printed[name]) for name in NAMES},
+        "agreement":           ({name: agreement(designed[name], printed[name]) for name in NAMES}
+                                if printed else None),
         "branch_error":        branch_error,
         "n":                   n,
         "m":                   m,
@@ -204,22 +394,35 @@ def compute(fixture):
     }
 
 
-def table(result, fixture):
+def coefficient_lines(result):
     scipy_values, printed = result["scipy"], result["printed"]
-    error, a = result["rounding_error"], result["scipy"]["a"]
-    lines = [f"Fifth-order elliptic lowpass, {result['filter']}",
-             f"Printed values from {fixture} (Gomes and Petraglia, section 3.2)",
-             "",
-             f"{'coefficient':14s} {'printed':>8s} {'scipy':>10s} {'difference':>11s}  agreement"]
+    if printed is None:
+        lines = [f"{'coefficient':14s} {'scipy':>10s}"]
+        for name, value in scipy_values.items():
+            lines.append(f"{name.replace('_', ' '):14s} {value:10.6f}")
+        return lines
+    lines = [f"{'coefficient':14s} {'printed':>8s} {'scipy':>10s} {'difference':>11s}  agreement"]
     for name in NAMES:
         difference = scipy_values[name] - printed[name]
         lines.append(f"{name.replace('_', ' '):14s} {printed[name]:8.{PRINTED_DIGITS}f} "
                      f"{scipy_values[name]:10.6f} {difference:+11.6f}  "
                      f"{agreement(scipy_values[name], printed[name])}")
-    lines += ["",
-              f"'rounds': |scipy - printed| <= {HALF_UNIT:g}; 'last digit': <= {UNIT:g}; "
-              "anything further is an error.",
-              f"Branch sum against the scipy lowpass, largest magnitude difference {result['branch_error']:.1e}",
+    return lines + ["",
+                    f"'rounds': |scipy - printed| <= {HALF_UNIT:g}; 'last digit': <= {UNIT:g}; "
+                    "anything further is an error."]
+
+
+def table(result, fixture):
+    error, a = result["rounding_error"], result["scipy"]["a"]
+    order = result["filter_parameters"]["order"]
+    if result["printed"] is None:
+        source = (f"No printed values exist for this filter; the article (Gomes and Petraglia, section 3.2) "
+                  f"prints them for {ARTICLE.describe()} only")
+    else:
+        source = f"Printed values from {fixture} (Gomes and Petraglia, section 3.2)"
+    lines = [f"{ORDER_WORDS[order]}-order elliptic lowpass, {result['filter']}", source, ""]
+    lines += coefficient_lines(result)
+    lines += [f"Branch sum against the scipy lowpass, largest magnitude difference {result['branch_error']:.1e}",
               "",
               f"First-order ratio k = 1 - a = n/m, fewest units with error below "
               f"{100 * RATIO_TOLERANCE:g} % of k, m up to {RATIO_M_LIMIT}",
@@ -252,19 +455,37 @@ def write_json(result, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sercaplayout.coefficients")
+    parser.add_argument("design", help="design file with the [filter] table and the section's array")
     parser.add_argument("--json", help="write the results here")
     parser.add_argument("--fixture", default=str(FIXTURE), help="printed coefficients of the article")
     args = parser.parse_args(argv)
     try:
-        result = compute(args.fixture)
-    except CoefficientError as error:
+        design = designmod.load(args.design)
+        spec = read_filter(design, args.design)
+        sections = section_ratios(design, args.design)
+        result = compute(spec, args.fixture, args.design)
+    except (CoefficientError, designmod.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(table(result, args.fixture))
 
-    errors = disagreements(result["scipy"], result["printed"])
+    # Checks after the table, so that a refused run still shows its figures
+    errors = disagreements(result["scipy"], result["printed"]) if result["printed"] else []
     if result["branch_error"] > BRANCH_AGREEMENT:
         errors.append(f"the branch sum differs from the scipy lowpass by {result['branch_error']:.1e} in magnitude")
+    misses = specification_misses(spec, result["ripple_ideal_db"], result["stopband_ideal_db"])
+    errors += [f"{args.design}: the ideal lowpass misses its own specification, {miss}" for miss in misses]
+    section_lines, section_errors = section_checks(sections, result, args.design)
+    errors += section_errors
+    result["design"] = str(args.design)
+    result["sections"] = [{"array": array_name, "n_group": n_group, "m_group": m_group, "n": n, "m": m}
+                          for array_name, n_group, m_group, n, m in sections]
+
+    print()
+    print(f"Filter of {args.design}: {spec.describe()}; " +
+          ("missed by the ideal lowpass" if misses else "met by the ideal lowpass"))
+    for line in section_lines:
+        print(line)
     for line in errors:
         print(f"error: {line}", file=sys.stderr)
     if errors:

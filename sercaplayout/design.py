@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sercaplayout import tech
 
-KEYS = {"kit", "name", "transmission_gate", "capacitor_array", "floorplan", "ota", "test_cell"}
+KEYS = {"kit", "name", "filter", "transmission_gate", "capacitor_array", "floorplan", "ota", "test_cell"}
 
 
 class DesignError(ValueError):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import shutil
 from collections import Counter
 from dataclasses import replace
@@ -10,12 +11,14 @@ from fractions import Fraction
 from functools import lru_cache
 
 import pytest
-from conftest import BUILD, CASES, DESIGN, assert_refused, built, drawn, files_under, finish, read_pins, \
+from conftest import BUILD, CASES, DESIGN, ROOT, assert_refused, built, drawn, files_under, finish, read_pins, \
     read_top, start_module
 
-from sercaplayout import cells, design as designmod
+import gdstk
+from sercaplayout import cells, design as designmod, insets, leaves as leafmod
 from sercaplayout.layout import LeafLibrary
-from sercaplayout.primitives.capacitor_array import ArrayError, capacitor_array, check, placement, top_line_count
+from sercaplayout.primitives.capacitor_array import ArrayError, capacitor_array, check, line_slots, placement, \
+    plate_box, unit_slots
 
 DESIGNS   = CASES / "designs"
 AREA_CAP  = 1.5    # fF/um2, cap_cmim
@@ -25,6 +28,16 @@ SIDES     = ("p", "n")
 DESIGN_DATA = designmod.load(DESIGN)
 MAIN        = cells.array_params(DESIGN_DATA, "main")
 CMFB        = cells.array_params(DESIGN_DATA, "cmfb")
+LIBRARY     = LeafLibrary(BUILD / "leaves")
+INSETS      = ROOT / "doc" / "generated" / "cmim_insets.rst"
+
+
+def lines_of(params):
+    return len(unit_slots(params, LIBRARY))
+
+
+def placed(params):
+    return placement(params, lines_of(params))
 
 
 def regroup(params, *groups, **changes):
@@ -47,12 +60,18 @@ REFUSED = [
     ("negative units",    regroup(MAIN, ("cm", 14), ("cn", -9), ("ch", 9)),   ["cn", "-9 units"]),
     ("9.5 units",         regroup(MAIN, ("cm", 14), ("cn", 9.5), ("ch", 9)),  ["cn", "whole number", "9.5"]),
     ("string units",      regroup(MAIN, ("cm", 14), ("cn", "9"), ("ch", 9)),  ["cn", "whole number"]),
-    ("boolean units",     regroup(MAIN, ("cm", 14), ("cn", True), ("ch", 9)), ["cn", "whole number"]),
+    ("boolean units",     regroup(MAIN, ("cm", 14), ("cn", True), ("ch", 9)), ["cn", "whole number", "got true (a boolean)"]),
+    ("boolean rows",      replace(MAIN, rows=False),                          ["rows", "got false (a boolean)"]),
     ("66 units",          regroup(MAIN, ("cm", 14), ("cn", 9), ("ch", 10)),   ["66 units", "holds 64"]),
     ("66 units reversed", regroup(MAIN, ("ch", 10), ("cn", 9), ("cm", 14)),   ["66 units", "holds 64"]),
     ("odd sites",         replace(MAIN, rows=9, columns=9),                   ["must be even"]),
     ("4 um unit",         replace(MAIN, unit_side=4.0),                       ["cmim_w4u0_l4u0", "5.0 um"]),
     ("section",           replace(MAIN, section=(("m", "cm"), ("n", "cx"))),  ["section", "cx", "names no group"]),
+    ("section without h", replace(MAIN, section=(("m", "cm"), ("n", "cn"))),  ["names m, n and lacks h"]),
+    ("section without m", replace(MAIN, section=(("n", "cn"), ("h", "ch"))),  ["names n, h and lacks m"]),
+    ("section role twice", replace(MAIN, section=(("m", "cm"), ("n", "cn"), ("m", "ch"))), ["names m, n, m and lacks h"]),
+    ("section role q",    replace(MAIN, section=(("m", "cm"), ("n", "cn"), ("q", "ch"))), ["'q' is not one of m, n and h"]),
+    ("section one group", replace(MAIN, section=(("m", "cm"), ("n", "cm"), ("h", "ch"))), ["three different groups"]),
 ]
 
 
@@ -73,14 +92,17 @@ FILE_CASES = [
     pytest.param("array_negative.toml",       ["cn", "-9 units"],                          id="negative units"),
     pytest.param("array_fraction.toml",       ["cn", "whole number", "9.5"],               id="9.5 units"),
     pytest.param("array_string.toml",         ["cn", "whole number"],                      id="string units"),
-    pytest.param("array_boolean.toml",        ["cn", "whole number"],                      id="boolean units"),
+    pytest.param("array_boolean.toml",        ["cn", "whole number", "got true (a boolean)"], id="boolean units"),
+    pytest.param("array_boolean_rows.toml",   ["rows", "got true (a boolean)"],            id="boolean rows"),
+    pytest.param("array_section_partial.toml", ["section", "names m, n and lacks h"],      id="section without h"),
+    pytest.param("array_section_same_group.toml", ["section", "three different groups"],  id="section one group"),
     pytest.param("array_too_many.toml",       ["66 units", "holds 64"],                    id="66 units"),
     pytest.param("array_odd_sites.toml",      ["must be even"],                            id="odd sites"),
     pytest.param("array_small_unit.toml",     ["cmim_w4u0_l4u0", "5.0 um"],                id="4 um unit"),
     pytest.param("array_section.toml",        ["section", "cx", "names no group"],         id="section"),
     pytest.param("array_unknown_key.toml",    ["capacitor_array.main", "pitch"],           id="unknown key"),
     pytest.param("array_missing.toml",        ["capacitor_array.mian"],                    id="missing array"),
-    pytest.param("array_unroutable.toml",     ["top-plate lines", "10.0 um unit holds 2"], id="unroutable"),
+    pytest.param("array_unroutable.toml",     ["top-plate lines", "10.0 um unit holds 3"], id="unroutable"),
     pytest.param("array_section_string.toml", ["section"],                                 id="section string"),
     pytest.param("array_shared_group.toml",   ["upper", "lower"],                          id="shared group"),
     pytest.param("array_repeated.toml",       ["main"],                                    id="repeated array"),
@@ -146,7 +168,7 @@ def centroid(sites, params, *names):
 
 @pytest.mark.parametrize("params", PLACED)
 def test_every_site_once_and_every_member_its_units(params):
-    sites = placement(params)
+    sites = placed(params)
     assert sorted(sites) == [(r, c) for r in range(params.rows) for c in range(params.columns)]
     expected = dict(members(params))
     dummies = params.rows * params.columns - 2 * sum(units for _, units in params.groups)
@@ -157,7 +179,7 @@ def test_every_site_once_and_every_member_its_units(params):
 
 @pytest.mark.parametrize("params", PLACED)
 def test_even_groups_centred(params):
-    sites = placement(params)
+    sites = placed(params)
     for member, units in members(params).items():
         if units % 2 == 0:
             assert centroid(sites, params, member) == (0, 0), member
@@ -165,7 +187,7 @@ def test_even_groups_centred(params):
 
 @pytest.mark.parametrize("params", PLACED)
 def test_odd_groups_off_by_the_least(params):
-    sites = placement(params)
+    sites = placed(params)
     for group, units in params.groups:
         if units % 2:
             limit = Fraction(1, 2 * units)
@@ -177,8 +199,8 @@ def test_odd_groups_off_by_the_least(params):
 
 @pytest.mark.parametrize("params", PLACED)
 def test_rows_within_top_plate_lines(params):
-    sites = placement(params)
-    lines = top_line_count(params.unit_side)
+    sites = placed(params)
+    lines = lines_of(params)
     for r in range(params.rows):
         row = {sites[(r, c)] for c in range(params.columns)}
         assert len(row) <= lines, f"row {r} holds {sorted(row)}, {lines} lines"
@@ -186,20 +208,93 @@ def test_rows_within_top_plate_lines(params):
 
 @pytest.mark.parametrize("params", PLACED)
 def test_placement_repeats(params):
-    assert placement(params) == placement(params)
+    assert placed(params) == placed(params)
 
 
-# lines centred at least 1.28 um inside MIM (plate inset, TopVia2 enclosure, half a via), 4 um apart
-@pytest.mark.parametrize("side, lines", [(5.0, 1), (10.0, 2), (12.0, 3), (14.555, 3), (14.56, 4)])
-def test_top_line_count(side, lines):
-    assert top_line_count(side) == lines
+# ----------------------------------------------------------------------
+# Top-plate line slots from the leaf's own plate
+# ----------------------------------------------------------------------
+
+# plate (x0, y0, x1, y1) from the MIM corner; a slot needs the plate 0.95 um
+# beyond the TopVia2 centre, and the line centre 2 um inside the site edge
+SLOTS = [
+    pytest.param(12.0, (0.33, 0.33, 11.67, 11.67), [2.0, 6.0, 10.0],       id="kit 12 um"),
+    pytest.param(6.0,  (0.48, 0.48, 5.52, 5.52),   [3.0],                  id="kit 6 um"),
+    pytest.param(16.0, (0.44, 0.44, 15.56, 15.56), [2.0, 6.0, 10.0, 14.0], id="kit 16 um"),
+    pytest.param(10.0, (0.0, 3.0, 10.0, 4.9),      [3.95],                 id="one slot exactly"),
+    pytest.param(10.0, (0.0, 3.0, 10.0, 8.9),      [3.95, 7.95],           id="two slots exactly"),
+    pytest.param(10.0, (0.0, 3.0, 10.0, 8.895),    [5.945],                id="just short of two slots"),
+    pytest.param(10.0, (-0.5, -0.5, 10.5, 10.5),   [1.0, 5.0, 9.0],        id="plate past MIM, site band"),
+    pytest.param(10.0, (4.05, 0.0, 5.95, 10.0),    [1.0, 5.0, 9.0],        id="narrowest plate across"),
+    pytest.param(10.0, (0.0, 0.5, 10.0, 9.0),      [2.75, 6.75],           id="uneven insets"),
+    pytest.param(10.005, (4.05, 0.0, 5.955, 10.005), [1.0, 5.0, 9.0],    id="centre off the grid"),
+]
+
+
+@pytest.mark.parametrize("side, plate, slots", SLOTS)
+def test_line_slots(side, plate, slots):
+    assert line_slots(side, plate) == pytest.approx(slots, abs=1e-9)
+
+
+@pytest.mark.parametrize("side, plate, words", [
+    pytest.param(10.0, (0.0, 3.0, 10.0, 4.895),  ["no TopMetal2 line slot", "TV2.c", "TM2.b"], id="plate too low"),
+    pytest.param(10.0, (4.055, 0.0, 5.95, 10.0), ["cannot enclose", "TV2.c"],                 id="left edge past centre"),
+    pytest.param(10.0, (4.05, 0.0, 5.945, 10.0), ["cannot enclose", "TV2.c"],                 id="right edge past centre"),
+    pytest.param(10.005, (4.05, 0.0, 5.95, 10.005), ["cannot enclose", "TV2.c"],              id="centre off the grid"),
+])
+def test_line_slots_refused(side, plate, words):
+    with pytest.raises(ArrayError) as error:
+        line_slots(side, plate, "leaf_x")
+    assert "leaf_x" in str(error.value) and all(word in str(error.value) for word in words), str(error.value)
+
+
+class FakeLeaves:
+    """A leaf library whose every leaf is the given cell."""
+
+    def __init__(self, cell):
+        self.leaf_cell = cell
+
+    def cell(self, leaf):
+        return self.leaf_cell
+
+
+def fake_leaf(*plates):
+    cell = gdstk.Cell("cmim_w10u0_l10u0")
+    for plate in plates:
+        cell.add(gdstk.rectangle(plate[:2], plate[2:], layer=126, datatype=0))
+    return cell
+
+
+@pytest.mark.parametrize("plates, words", [
+    pytest.param([],                              ["one TopMetal1 plate", "found 0"], id="no plate"),
+    pytest.param([(0, 0, 4, 10), (6, 0, 10, 10)], ["one TopMetal1 plate", "found 2"], id="two plates"),
+    pytest.param([(0.0, 3.0, 10.0, 4.895)],       ["no TopMetal2 line slot"],         id="no slot"),
+])
+def test_leaf_without_slots_refused(plates, words):
+    params = regroup(CMFB, ("ca", 2), ("cb", 2))
+    with pytest.raises(ArrayError) as error:
+        capacitor_array(params, FakeLeaves(fake_leaf(*plates)))
+    assert all(word in str(error.value) for word in words), str(error.value)
+
+
+def test_leaf_slots_set_the_row_limit():
+    # one slot over each unit: four members cannot share the rows of a 4 by 4 grid
+    params = regroup(CMFB, ("ca", 2), ("cb", 2))
+    with pytest.raises(ArrayError, match="holds 1;"):
+        capacitor_array(params, FakeLeaves(fake_leaf((0.0, 3.0, 10.0, 4.9))))
+
+
+def test_plate_box_of_kit_leaves():
+    for side, plate in [(12.0, (0.33, 0.33, 11.67, 11.67)), (10.0, (-0.04, -0.04, 10.04, 10.04))]:
+        leaf = leafmod.make("cmim", w=side, l=side)
+        assert plate_box(LIBRARY.cell(leaf)) == pytest.approx(plate, abs=1e-9)
 
 
 def test_unroutable_rows_refused():
-    # every pair of a 4-row grid spans two rows, so 8 members need 16 row lines where 4 rows hold 8
+    # every pair of a 4-row grid spans two rows, so 8 members need 16 row lines where 4 rows hold 12
     params = regroup(CMFB, ("ca", 2), ("cb", 2), ("cc", 2), ("cd", 2))
-    for call in (lambda: placement(params), lambda: capacitor_array(params, leaves=None)):
-        with pytest.raises(ArrayError, match="needs 4 top-plate lines, but a 10.0 um unit holds 2"):
+    for call in (lambda: placed(params), lambda: capacitor_array(params, LIBRARY)):
+        with pytest.raises(ArrayError, match="needs 4 top-plate lines, but a 10.0 um unit holds 3"):
             call()
 
 
@@ -216,8 +311,8 @@ def test_routable_grid_accepted():
     witness = {(r, c): member for r, line in enumerate(ROUTABLE) for c, member in enumerate(line.split())}
     assert Counter(witness.values()) == {**members(params), "dummy": 16}
     assert all(centroid(witness, params, member) == (0, 0) for member in members(params))
-    assert all(len(set(line.split())) <= top_line_count(params.unit_side) for line in ROUTABLE)
-    placement(params)
+    assert all(len(set(line.split())) <= lines_of(params) for line in ROUTABLE)
+    placed(params)
 
 
 # ----------------------------------------------------------------------
@@ -256,7 +351,85 @@ def subckt_lines(name):
 
 
 def test_design_has_array_cells():
-    assert ARRAY_CELLS == ["main_array", "cmfb_array", "cap_arrays"]
+    assert ARRAY_CELLS == ["main_array", "cmfb_array", "cap_arrays", "array_unit6", "array_unit16",
+                           "array_inset_least", "array_inset_greatest"]
+
+
+@pytest.mark.parametrize("name", ARRAY_CELLS)
+def test_top_vias_in_slots(name):
+    """One TopVia2 over the centre of each interior unit, on a line slot of its own leaf."""
+    _, flat = read_top(BUILD / "gds" / f"{name}.gds")
+    vias = [polygon.bounding_box() for polygon in drawn(flat, "TopVia2")]
+    slots = {params.unit_side: unit_slots(params, LIBRARY) for params in arrays_of(name)}
+    interior = sum(params.rows * params.columns for params in arrays_of(name))
+    landed = 0
+    for polygon in flat_mim(name):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        inside = [((a + c) / 2, (b + d) / 2) for (a, b), (c, d) in vias if x0 < a and c < x1 and y0 < b and d < y1]
+        assert len(inside) <= 1, f"{len(inside)} TopVia2 over the unit at {x0}, {y0}"
+        for x, y in inside:
+            assert x == pytest.approx((x0 + x1) / 2, abs=0.0025 + 1e-6)
+            assert min(abs(y - y0 - slot) for slot in slots[round(x1 - x0, 3)]) < 1e-6, f"via at {x}, {y}"
+            landed += 1
+    assert landed == interior
+
+
+def committed_extremes():
+    """{'least': (inset, sides), 'greatest': (inset, sides)} from the committed inset table."""
+    text = built(INSETS).read_text()
+    found = re.findall(r"the (least|greatest) (?:inset )?is (-?\d+\.\d+) um, at:\n\n    ([\d. ]+)\n", text)
+    assert [kind for kind, _, _ in found] == ["least", "greatest"], f"{INSETS}: extremes not found"
+    return {kind: (float(value), [float(side) for side in sides.split()]) for kind, value, sides in found}
+
+
+def test_inset_arrays_take_the_kit_extremes():
+    for kind, pick in (("least", min), ("greatest", max)):
+        inset, sides = committed_extremes()[kind]
+        params = cells.array_params(DESIGN_DATA, f"inset_{kind}")
+        assert params.unit_side == sides[0]
+        plate = plate_box(LIBRARY.cell(params.leaf()))
+        assert pick(insets.insets(params.unit_side, plate)) == pytest.approx(inset, abs=1e-9)
+
+
+def test_inset_arrays_hold_their_slots():
+    assert [len(unit_slots(cells.array_params(DESIGN_DATA, name), LIBRARY))
+            for name in ("inset_least", "inset_greatest", "unit6", "unit16")] == [2, 1, 1, 4]
+
+
+def test_inset_table_rows_from_the_kit():
+    rows = leafmod.cmim_plates(insets.TABLE_FIRST, insets.TABLE_LAST, insets.TABLE_STEP)
+    assert built(INSETS).read_text().startswith(insets.rows_rst(rows))
+
+
+def committed_rows():
+    """{side: (left, bottom, right, top, lines)} from the committed inset table."""
+    cells_text = re.findall(r"^   \* - (\S+)\n((?:     - \S+\n){5})", built(INSETS).read_text(), re.M)
+    rows = {}
+    for side, rest in cells_text:
+        values = [float(value) for value in re.findall(r"- (\S+)", rest)]
+        rows[float(side)] = tuple(values[:4]) + (int(values[4]),)
+    return rows
+
+
+def test_inset_table_against_single_leaves():
+    """Rows of the one-run table against leaves drawn one by one for the cells."""
+    rows = committed_rows()
+    assert sorted(rows) == [float(side) for side in range(5, 31)]
+    checked = 0
+    for path in sorted((BUILD / "leaves").glob("cmim_*.gds")):
+        leaf = leafmod.parse(path.stem)
+        side = leaf.param("w")
+        if side in rows:
+            plate = plate_box(LIBRARY.cell(leaf))
+            assert insets.insets(side, plate) + (len(line_slots(side, plate)),) == rows[side], path.stem
+            checked += 1
+    assert checked >= 4
+
+
+def test_inset_extremes_picked_in_both_orders():
+    plates = {6.0: (0.1, 0.1, 5.9, 5.9), 7.0: (0.4, 0.3, 6.7, 6.5), 8.0: (-0.05, 0.0, 8.0, 8.0)}
+    for order in (sorted(plates), sorted(plates, reverse=True)):
+        assert insets.extremes({side: plates[side] for side in order}) == ((-0.05, [8.0]), (0.5, [7.0]))
 
 
 @pytest.mark.parametrize("name", ARRAY_CELLS)
@@ -297,7 +470,7 @@ def test_array_records(name):
                                      "bottom": f"{g}_{s}_bot"}
                                     for g, units in table["groups"].items() for s in SIDES]
         assert record.get("section", {}) == table.get("section", {})
-        assert record["sites"] == [[r, c, member] for (r, c), member in sorted(placement(params).items())]
+        assert record["sites"] == [[r, c, member] for (r, c), member in sorted(placed(params).items())]
 
 
 @pytest.mark.parametrize("name", ARRAY_CELLS)

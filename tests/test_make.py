@@ -1,16 +1,20 @@
 # ----------------------------------------------------------------------
-# test_make.py  Design switches and byte-equal rebuilds under make
+# test_make.py  Design switches, rebuilds and the ratio check under make
 # ----------------------------------------------------------------------
 
 import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 
 import pytest
-from conftest import CASES, ROOT
+from conftest import CASES, DESIGN, ROOT
+
+from sercaplayout import design as designmod
 
 MAKE_TIMEOUT = 600      # s, a cold make -j of the default design takes about 32 s on 8 cores
 CELL_RECIPE  = re.compile(r"-m sercaplayout\.cli cell \S+ (\S+) --build")
@@ -94,3 +98,38 @@ def test_rebuild_is_byte_equal(tmp_path):
     assert hashes.keys() == view_hashes(second).keys()
     differ = sorted(name for name, digest in view_hashes(second).items() if hashes[name] != digest)
     assert differ == [], f"views that differ between two cold builds: {differ}"
+
+
+# ----------------------------------------------------------------------
+# Section ratio against the coefficient step's window
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", ["coefficients", "cells"])
+def test_ratio_one_unit_off_stops_make(tmp_path, target):
+    result = run_make(tmp_path, f"DESIGN={CASES / 'coefficients' / 'article_cn10.toml'}", target)
+    assert result.returncode != 0, result.stdout[-2000:]
+    for words in ("[capacitor_array.main] has n/m = cn/cm = 10/14 = 0.714286",
+                  "outside the k window 0.641517 to 0.642857", "chose n/m = 9/14 = 0.642857"):
+        assert words in result.stderr, result.stderr[-2000:]
+    assert not (tmp_path / "coefficients.json").exists()
+
+
+def test_ratio_18_28_passes_make(tmp_path):
+    make(tmp_path, f"DESIGN={CASES / 'coefficients' / 'article_18_28.toml'}", "cells")
+    written = json.loads((tmp_path / "coefficients.json").read_text())
+    assert (written["n"], written["m"]) == (9, 14)
+    assert (written["sections"][0]["n"], written["sections"][0]["m"]) == (18, 28)
+
+
+def test_arrays_wait_for_the_ratio_check(tmp_path):
+    """Every array cell's rule has the coefficient step before it; no other cell waits for it."""
+    rules = tmp_path / "design.mk"
+    result = subprocess.run([sys.executable, "-m", "sercaplayout.cli", "makefile", str(DESIGN), "--out", str(rules)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    kinds = {entry["name"]: entry["kind"] for entry in designmod.load(DESIGN)["test_cell"]}
+    heads = dict(re.findall(r"^\$\(BUILD\)/gds/(\w+)\.gds: (.*)$", rules.read_text(), re.M))
+    assert sorted(heads) == sorted(kinds)
+    for name, kind in kinds.items():
+        waits = heads[name].split("|", 1)[1].split()
+        assert ("$(BUILD)/coefficients.json" in waits) == (kind == "capacitor_arrays"), name

@@ -14,12 +14,13 @@ from sercaplayout.measure import response, thd
 from sercaplayout.measure.spiceout import MeasureError
 
 INPUTS   = CASES / "response_measure"
+FILTERS  = CASES / "coefficients"
 FOURIER  = INPUTS / "fourier_table.txt"
 GARBLED  = INPUTS / "response_garbled.txt"
 RESPONSE = "sercaplayout.measure.response"
 
 K          = 9 / 14
-K_SCIPY    = response.k_scipy()
+K_SCIPY    = response.k_scipy(DESIGN)
 BAND       = abs(K - K_SCIPY)
 RECORD     = 100
 SETTLE     = 400      # samples before the record
@@ -268,6 +269,24 @@ def test_response_printed_and_refused(tmp_path):
     assert_refused(results["missing"], "error: response: no wrdata file", "absent.txt")
     assert_refused(results["garbled"], "error: response:", "response_garbled.txt:4: not a number")
     assert results["missing"].returncode == results["garbled"].returncode == 1
+
+
+@pytest.mark.parametrize("design, k", [(DESIGN, 0.642187), (FILTERS / "filter_50db.toml", 0.741259)])
+def test_k_scipy_from_the_design_filter(design, k):
+    # k as printed by python -m sercaplayout.coefficients on the same design file
+    assert response.k_scipy(design) == pytest.approx(k, abs=5e-7)
+
+
+def test_response_follows_the_design_filter(tmp_path):
+    k_50db = response.k_scipy(FILTERS / "filter_50db.toml")
+    record = write_wrdata(tmp_path / "response.txt", *section(k_50db))
+    runs = {"50 dB":     start_module(RESPONSE, "--record", record, "--design", FILTERS / "filter_50db.toml"),
+            "no filter": start_module(RESPONSE, "--record", record, "--design", FILTERS / "article_no_filter.toml")}
+    results = finish(runs)
+    assert results["50 dB"].returncode == 0, results["50 dB"].stderr
+    assert f"  k scipy {k_50db:.6f}," in results["50 dB"].stdout
+    assert printed(results["50 dB"].stdout)["coefficient_error"] == pytest.approx(0, abs=1e-3)
+    assert_refused(results["no filter"], "error: response:", "article_no_filter.toml", "no [filter] table")
 
 
 # ----------------------------------------------------------------------

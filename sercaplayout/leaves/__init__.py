@@ -13,7 +13,8 @@ from pathlib import Path
 
 from sercaplayout import tech
 
-PCELL_SCRIPT = Path(__file__).with_name("pcell.py")
+PCELL_SCRIPT  = Path(__file__).with_name("pcell.py")
+PLATES_SCRIPT = Path(__file__).with_name("plates.py")
 
 # parameter order of each device, as it appears in the cell name
 DEVICES = {
@@ -219,6 +220,49 @@ def build(leaf, out_path, klayout=None):
             os.unlink(partial)
         shutil.rmtree(scratch, ignore_errors=True)
     return out_path
+
+
+def cmim_plates(first, last, step, klayout=None):
+    """TopMetal1 plate of the kit's cmim for square sides first..last (nm, every step nm).
+
+    Returns {side in um: (x0, y0, x1, y1)} in um from the MIM's lower left
+    corner, all sides drawn in one KLayout run.
+    """
+    kit = tech.pdk_root()
+    binary = shutil.which(klayout or os.environ.get("KLAYOUT", "klayout"))
+    if binary is None:
+        raise SystemExit("error: KLayout is not on PATH; it draws the kit's PCells")
+    command = [binary, "-zz", "-r", str(PLATES_SCRIPT),
+               "-rd", f"first={first}", "-rd", f"last={last}", "-rd", f"step={step}"]
+    scratch = tempfile.mkdtemp(prefix="plates_")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=scratch)
+    env.setdefault("HOME", scratch)
+    try:
+        try:
+            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+        except subprocess.TimeoutExpired:
+            raise SystemExit("error: KLayout did not draw the cmim sides within 600 s") from None
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    lines = result.stdout.splitlines()
+    if result.returncode != 0 or "PLATES OK" not in lines or "PLATES DBU 0.001" not in lines:
+        raise SystemExit(f"error: KLayout failed to draw the cmim sides:\n{result.stdout}{result.stderr}")
+
+    plates = {}
+    for line in lines:
+        if line.startswith("PLATES "):
+            continue
+        fields = line.split()
+        if len(fields) != 10 or fields[0] != "PLATE" or not all(re.fullmatch(r"-?\d+", f) for f in fields[1:]):
+            raise SystemExit(f"error: unparsed line from the cmim run: {line!r}")
+        side, x0, y0, x1, y1, mx0, my0, mx1, my1 = (int(f) for f in fields[1:])
+        if (mx0, my0, mx1, my1) != (0, 0, side, side):
+            raise SystemExit(f"error: the cmim of side {side} nm has MIM at {mx0} {my0} {mx1} {my1}")
+        plates[side / 1000] = (x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000)
+    expected = [side / 1000 for side in range(first, last + 1, step)]
+    if sorted(plates) != expected:
+        raise SystemExit(f"error: the cmim run reported {len(plates)} sides of the {len(expected)} asked for")
+    return plates
 
 
 def main(argv=None):

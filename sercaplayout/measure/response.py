@@ -190,8 +190,10 @@ def design_ratio(path):
     return n, m
 
 
-def k_scipy():
-    return 1.0 - coefficients.branch_coefficients(coefficients.lowpass()[1])["a"]
+def k_scipy(path):
+    """1 - a of the lowpass in the design file's [filter]."""
+    spec = coefficients.read_filter(designmod.load(path), path)
+    return 1.0 - coefficients.branch_coefficients(coefficients.lowpass(spec)[1])["a"]
 
 
 def measure(x, y, n, m, k_reference, conditions):
@@ -228,7 +230,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sercaplayout.measure.response",
                                      description="Gain, phase and coefficient of the section from "
                                                  f"{RECORD_FILE} in $SIGNOFF_DIR.")
-    parser.add_argument("--design", default="designs/allpass.toml", help="design file with the section ratio")
+    parser.add_argument("--design", default="designs/allpass.toml",
+                        help="design file with the section ratio and the filter")
     parser.add_argument("--record", help=f"wrdata file (default $SIGNOFF_DIR/{RECORD_FILE})")
     parser.add_argument("--first-period", type=int, default=31, help="first recorded period")
     parser.add_argument("--periods", type=int, default=100, help="periods in the record")
@@ -242,10 +245,11 @@ def main(argv=None):
             raise MeasureError(f"--bins '{args.bins}' is not a comma-separated list of whole numbers") from None
         conditions = Conditions(read=args.read, first_period=args.first_period, record=args.periods, bins=bins)
         n, m = design_ratio(args.design)
+        k_reference = k_scipy(args.design)
         path = args.record or spiceout.run_folder() / RECORD_FILE
         x, y = read_samples(path, conditions)
-        figures, lines = measure(x, y, n, m, k_scipy(), conditions)
-    except (MeasureError, designmod.DesignError, cells.CellError) as error:
+        figures, lines = measure(x, y, n, m, k_reference, conditions)
+    except (MeasureError, designmod.DesignError, cells.CellError, coefficients.CoefficientError) as error:
         print(f"error: response: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines + spiceout.figure_lines(figures)))

@@ -8,10 +8,11 @@ from dataclasses import dataclass
 from sercaplayout import leaves as leafmod
 from sercaplayout.layout import Canvas
 from sercaplayout.spice import Subckt
-from sercaplayout.tech import LAYERS, snap
+from sercaplayout.tech import GRID, LAYERS, snap
 
-SIDES = ("p", "n")
-DUMMY = "dummy"
+SIDES         = ("p", "n")
+DUMMY         = "dummy"
+SECTION_ROLES = ("m", "n", "h")
 
 # placement cost, by priority: routable rows, centroids, coupling balance, spread
 CROWDING_WEIGHT = 1e9
@@ -29,10 +30,10 @@ PLATE_GAP      = 0.80   # Metal5 to Metal5 between sites (0.6 for wide metal, Mn
 PITCH_EXTRA    = 2 * PLATE_OVERHANG + PLATE_GAP
 
 LINE_WIDTH     = 2.00   # TopMetal2 top-plate line (TM2.a)
-LINE_PITCH     = 4.00   # TM2.a plus TM2.b
+LINE_SPACE     = 2.00   # TM2.b
+LINE_PITCH     = LINE_WIDTH + LINE_SPACE
 VIA2_SIZE      = 0.90   # TopVia2 (TV2.a)
 VIA2_ENCLOSURE = 0.50   # TopMetal1 and TopMetal2 around TopVia2 (TV2.c, TV2.d)
-PLATE_INSET    = 0.33   # the PCell's TopMetal1 plate inside MIM, at most; checked per leaf
 BOTTOM_WIDTH   = 1.00   # Metal4 bottom-plate line under a column
 BOTTOM_PITCH   = 2.00
 
@@ -97,10 +98,61 @@ def _whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def top_line_count(unit_side):
-    """TopMetal2 lines that fit over one unit, each with a TopVia2 on the plate."""
-    margin = PLATE_INSET + VIA2_ENCLOSURE + VIA2_SIZE / 2
-    return max(0, math.floor((unit_side - 2 * margin) / LINE_PITCH + 1e-9) + 1)
+def _shown(value):
+    """A value as the design file spells it."""
+    if isinstance(value, bool):
+        return f"{str(value).lower()} (a boolean)"
+    return repr(value)
+
+
+def _floor_grid(value):
+    return math.floor(value / GRID + 1e-6) * GRID
+
+
+def line_slots(unit_side, plate, leaf_name="leaf"):
+    """Centres (y from the unit's lower MIM edge) of the TopMetal2 lines over one unit.
+
+    A line's TopVia2 must lie inside the leaf's own TopMetal1 plate with
+    its enclosure, and the line must keep half the TopMetal2 space inside
+    its site, so that lines of neighbouring rows keep the whole space.
+    The kit's plate moves with the side (-0.06 to 0.57 um inside MIM from
+    5 to 30 um), so the slots follow each leaf. A leaf with no slot is
+    refused.
+    """
+    x0, y0, x1, y1 = (snap(value) for value in plate)
+    reach = VIA2_ENCLOSURE + VIA2_SIZE / 2
+    # a centre off the grid is snapped either way
+    left, right = _floor_grid(unit_side / 2), -_floor_grid(-unit_side / 2)
+    if left - reach < x0 - 1e-9 or right + reach > x1 + 1e-9:
+        raise ArrayError(f"{leaf_name}: its TopMetal1 plate ({x0:.3f} to {x1:.3f} um) cannot enclose a "
+                         f"TopVia2 at the unit centre by {VIA2_ENCLOSURE} um (TV2.c)")
+    band = (PITCH_EXTRA - LINE_SPACE) / 2 + LINE_WIDTH / 2
+    low = snap(max(y0 + reach, band))
+    high = snap(min(y1 - reach, unit_side - band))
+    if high < low - 1e-9:
+        raise ArrayError(f"{leaf_name}: no TopMetal2 line slot over the unit; a TopVia2 needs "
+                         f"{VIA2_ENCLOSURE} um of TopMetal1 around it (TV2.c), and its {LINE_WIDTH} um "
+                         f"line (TM2.a) must keep {LINE_SPACE / 2} um inside the site for TM2.b, but the "
+                         f"plate runs from {y0:.3f} to {y1:.3f} um")
+    count = math.floor((high - low) / LINE_PITCH + 1e-9) + 1
+    first = snap(low + _floor_grid((high - low - (count - 1) * LINE_PITCH) / 2))
+    return [snap(first + LINE_PITCH * k) for k in range(count)]
+
+
+def plate_box(leaf_cell):
+    """TopMetal1 plate of a drawn cmim leaf, (x0, y0, x1, y1) from its MIM corner."""
+    number, kind = LAYERS["TopMetal1"]
+    boxes = [p.bounding_box() for p in leaf_cell.polygons if p.layer == number and p.datatype == kind]
+    if len(boxes) != 1:
+        raise ArrayError(f"leaf {leaf_cell.name} must hold one TopMetal1 plate, found {len(boxes)}")
+    (x0, y0), (x1, y1) = boxes[0]
+    return snap(x0), snap(y0), snap(x1), snap(y1)
+
+
+def unit_slots(params, leaves):
+    """Line slots of the array's own leaf, as drawn in the leaf library."""
+    leaf = params.leaf()
+    return line_slots(params.unit_side, plate_box(leaves.cell(leaf)), leaf.name)
 
 
 def check(params):
@@ -109,7 +161,7 @@ def check(params):
     for key in ("rows", "columns", "ring"):
         value = getattr(params, key)
         if not _whole(value) or value < 1:
-            raise ArrayError(f"array {params.name}: {key} must be a whole number of at least 1, got {value!r}")
+            raise ArrayError(f"array {params.name}: {key} must be a whole number of at least 1, got {_shown(value)}")
     if (params.rows * params.columns) % 2:
         raise ArrayError(f"array {params.name}: rows times columns must be even, so that every site "
                          "has a point-symmetric partner")
@@ -120,7 +172,7 @@ def check(params):
         if not (isinstance(group, str) and group.isidentifier()) or group == DUMMY:
             raise ArrayError(f"array {params.name}: group name {group!r} is not usable")
         if not _whole(units):
-            raise ArrayError(f"array {params.name}: group {group} needs a whole number of units, got {units!r}")
+            raise ArrayError(f"array {params.name}: group {group} needs a whole number of units, got {_shown(units)}")
         if units < 1:
             raise ArrayError(f"array {params.name}: group {group} has {units} units; every group needs at least one")
     if len(set(names)) != len(names):
@@ -130,15 +182,24 @@ def check(params):
     if needed > sites:
         raise ArrayError(f"array {params.name}: the groups need {needed} units for both sides, "
                          f"but a {params.rows} by {params.columns} grid holds {sites}")
+    roles = [role for role, _ in params.section]
     for role, group in params.section:
-        if role not in ("m", "n", "h") or group not in names:
-            raise ArrayError(f"array {params.name}: section role {role} = {group!r} names no group")
+        if role not in SECTION_ROLES:
+            raise ArrayError(f"array {params.name}: section role {role!r} is not one of m, n and h")
+        if group not in names:
+            raise ArrayError(f"array {params.name}: section role {role} = {_shown(group)} names no group")
+    if params.section and sorted(roles) != sorted(SECTION_ROLES):
+        missing = [role for role in SECTION_ROLES if role not in roles]
+        raise ArrayError(f"array {params.name}: the section must name each of m, n and h once; "
+                         f"it names {', '.join(roles)}" + (f" and lacks {', '.join(missing)}" if missing else ""))
+    chosen = [group for _, group in params.section]
+    if len(set(chosen)) != len(chosen):
+        raise ArrayError(f"array {params.name}: section roles m, n and h need three different groups, "
+                         f"got {', '.join(f'{role} = {group}' for role, group in params.section)}")
     try:
         params.leaf()
     except leafmod.LeafError as error:
         raise ArrayError(f"array {params.name}: {error}") from None
-    if top_line_count(params.unit_side) < 1:
-        raise ArrayError(f"array {params.name}: a {params.unit_side} um unit holds no top-plate line")
     return params
 
 
@@ -308,7 +369,7 @@ def _climb(slots, items, rows, columns, limit, params):
     return best
 
 
-def placement(params, limit=None):
+def placement(params, limit):
     """Interior sites {(row, column): member}, members being GROUP_SIDE or dummy.
 
     Every pair of units of a group sits on a point-symmetric pair of sites,
@@ -317,9 +378,9 @@ def placement(params, limit=None):
     side n share one point-symmetric pair, as near the centre as possible.
     The pairs are then arranged for the least cost (_cost): whole search
     for small arrays, pair exchanges from several starts for large ones.
+    Limit is the number of top-plate lines over a unit (unit_slots).
     """
     rows, columns = params.rows, params.columns
-    limit = top_line_count(params.unit_side) if limit is None else limit
     best = None
     for slots, items in _starts(params):
         if _arrangements(items) <= EXHAUSTIVE_LIMIT:
@@ -387,34 +448,19 @@ def _via2(canvas, x, y):
     canvas.rect("TopVia2", x - half, y - half, x + half, y + half)
 
 
-def _plate(leaf_cell, unit_side):
-    """TopMetal1 plate of the drawn leaf; a narrower plate would break the line slots."""
-    number, kind = LAYERS["TopMetal1"]
-    boxes = [p.bounding_box() for p in leaf_cell.polygons if p.layer == number and p.datatype == kind]
-    if len(boxes) != 1:
-        raise ArrayError(f"leaf {leaf_cell.name} must hold one TopMetal1 plate, found {len(boxes)}")
-    (x0, y0), (x1, y1) = boxes[0]
-    inset = max(x0, y0, unit_side - x1, unit_side - y1)
-    if inset > PLATE_INSET + 1e-6:
-        raise ArrayError(f"leaf {leaf_cell.name}: TopMetal1 plate lies {inset:.3f} um inside MIM, "
-                         f"more than the {PLATE_INSET} um that the line slots assume")
-    return x0, y0, x1, y1
-
-
 def capacitor_array(params, leaves):
     """Layout, subcircuit and array record of one array, both sides and the dummy ring."""
     check(params)
-    sites = placement(params)
     leaf = params.leaf()
     leaf_cell = leaves.cell(leaf)
-    plate = _plate(leaf_cell, params.unit_side)
+    plate = plate_box(leaf_cell)
+    top_y = line_slots(params.unit_side, plate, leaf.name)
+    sites = placement(params, len(top_y))
 
     canvas = Canvas(f"capacitor_array_{params.name}")
     subckt = Subckt(canvas.name, params.ports())
     unit, pitch, ring = params.unit_side, params.pitch, params.ring
     total_rows, total_columns = params.rows + 2 * ring, params.columns + 2 * ring
-    slots = top_line_count(unit)
-    top_y = [unit / 2 + LINE_PITCH * (k - (slots - 1) / 2) for k in range(slots)]
 
     def origin(i, j):
         return j * pitch, i * pitch
@@ -461,7 +507,7 @@ def capacitor_array(params, leaves):
 
     # dummy tie: TopMetal1 joined to Metal5 below the corner unit, outside MIM
     cx, _ = centre(0, 0)
-    tie = (cx - TIE_WIDTH / 2, -PLATE_OVERHANG - TIE_DEPTH, cx + TIE_WIDTH / 2, PLATE_INSET + 1.0)
+    tie = (cx - TIE_WIDTH / 2, -PLATE_OVERHANG - TIE_DEPTH, cx + TIE_WIDTH / 2, plate[1] + 1.0)
     canvas.rect("TopMetal1", *tie)
     canvas.rect("Metal5", tie[0], tie[1], tie[2], -PLATE_OVERHANG + 0.1)
     via_y = tie[1] + 1.0

@@ -5,6 +5,14 @@
 kit  = "ihp-sg13g2"
 name = "switch_a"
 
+[filter]
+kind        = "elliptic"
+order       = 5
+ripple      = 0.1
+attenuation = 40.0
+passband    = 0.2
+stopband    = 0.3
+
 [[test_cell]]
 name   = "only_a"
 kind   = "mos_in_ring"

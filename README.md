@@ -34,8 +34,9 @@ rules of `sercaplayout.rules` on every built cell (doc/rules.rst), and
 gate test cell, the current split of every differential pair and the
 ratio of every cascode mirror at tt, ff and ss, on the schematic and on
 the extracted netlist. `make tables` rewrites the generated tables in
-`doc/generated/` from such a run, with the floorplan table and the
-placement of every capacitor array.
+`doc/generated/` from such a run, with the floorplan table, the
+placement of every capacitor array and the plate inset of the kit's
+cmim from 5 to 30 um.
 
 `make schematics` (part of `make`) substitutes the sizes of the design's
 `[ota.*]` tables, both arrays' unit sides, the section's groups and the
