@@ -75,7 +75,7 @@ def read_filter(design, path):
         raise CoefficientError(f"{path}: no [filter] table; the coefficient step needs "
                                f"{', '.join(FILTER_KEYS)}")
     if not isinstance(table, dict):
-        raise CoefficientError(f"{path}: filter must be a table of {', '.join(FILTER_KEYS)}, not {table!r}")
+        raise CoefficientError(f"{path}: filter must be a table of {', '.join(FILTER_KEYS)}, not {designmod.spelled(table)}")
     where = f"{path}: [filter]"
 
     unknown = sorted(set(table) - set(FILTER_KEYS))
@@ -88,11 +88,11 @@ def read_filter(design, path):
 
     kind = table["kind"]
     if kind not in KINDS:
-        raise CoefficientError(f"{where} kind {kind!r} is not supported; supported kinds: {', '.join(KINDS)}")
+        raise CoefficientError(f"{where} kind {designmod.spelled(kind)} is not supported; supported kinds: {', '.join(KINDS)}")
 
     order = table["order"]
     if isinstance(order, bool) or not isinstance(order, int):
-        raise CoefficientError(f"{where} order must be a whole number, not {order!r}")
+        raise CoefficientError(f"{where} order must be a whole number, not {designmod.spelled(order)}")
     if order not in ORDERS:
         raise CoefficientError(f"{where} order {order} is not supported; the split into a branch with the real "
                                f"pole and a branch of second-order sections needs an odd order, and orders "
@@ -101,10 +101,10 @@ def read_filter(design, path):
     for key in ("ripple", "attenuation", "passband", "stopband"):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CoefficientError(f"{where} {key} must be a finite number, not {value!r}")
+            raise CoefficientError(f"{where} {key} must be a finite number, not {designmod.spelled(value)}")
     for key in ("ripple", "attenuation"):
         if not table[key] > 0:
-            raise CoefficientError(f"{where} {key} must be a positive number of dB, not {table[key]!r}")
+            raise CoefficientError(f"{where} {key} must be a positive number of dB, not {designmod.spelled(table[key])}")
     passband, stopband = table["passband"], table["stopband"]
     if not 0 < passband < stopband < 1:
         raise CoefficientError(f"{where} passband {passband!r} and stopband {stopband!r} must satisfy "

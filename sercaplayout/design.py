@@ -36,6 +36,13 @@ def load(path):
     return design
 
 
+def spelled(value):
+    """A value as the design file spells it, so that a boolean never reads as True."""
+    if isinstance(value, bool):
+        return f"{str(value).lower()} (a boolean)"
+    return repr(value)
+
+
 def test_cell(design, name):
     for entry in design.get("test_cell", []):
         if entry["name"] == name:

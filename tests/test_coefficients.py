@@ -232,7 +232,7 @@ FILTER_REFUSALS = [
     pytest.param("filter_order_1.toml",          ["order 1 is not supported"],                     id="order 1"),
     pytest.param("filter_order_9.toml",          ["order 9 is not supported"],                     id="order 9"),
     pytest.param("filter_order_float.toml",      ["order must be a whole number, not 5.0"],        id="order 5.0"),
-    pytest.param("filter_boolean.toml",          ["ripple must be a finite number, not True"],     id="boolean"),
+    pytest.param("filter_boolean.toml",          ["ripple must be a finite number, not true (a boolean)"], id="boolean"),
     pytest.param("filter_string.toml",           ["attenuation must be a finite number, not '40'"], id="text"),
     pytest.param("filter_nan.toml",              ["passband must be a finite number, not nan"],    id="nan"),
     pytest.param("filter_edges_equal.toml",      ["passband 0.3 and stopband 0.3",

@@ -187,13 +187,32 @@ def pcell_values(leaf):
     return values
 
 
-def build(leaf, out_path, klayout=None):
-    """Draw one leaf into out_path; nothing is written when anything fails."""
-    kit = tech.pdk_root()
+def _klayout(klayout):
     klayout = klayout or os.environ.get("KLAYOUT", "klayout")
     binary = shutil.which(klayout)
     if binary is None:
         raise SystemExit(f"error: KLayout ('{klayout}') is not on PATH; it draws the kit's PCells")
+    return binary
+
+
+def _run_pcells(command, what, timeout):
+    """One KLayout batch run against the kit's PCell library."""
+    # The kit's PCell library writes preprocessed modules as fixed names in
+    # the temporary folder, so parallel KLayout runs each get their own.
+    scratch = tempfile.mkdtemp(prefix="klayout_")
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.pdk_root() / "libs.tech" / "klayout"), TMPDIR=scratch)
+    env.setdefault("HOME", scratch)
+    try:
+        return subprocess.run(command, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"error: KLayout did not finish {what} within {timeout} s") from None
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+
+def build(leaf, out_path, klayout=None):
+    """Draw one leaf into out_path; nothing is written when anything fails."""
+    binary = _klayout(klayout)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     handle, partial = tempfile.mkstemp(prefix=f".{leaf.name}.", suffix=".gds", dir=out_path.parent)
@@ -202,23 +221,14 @@ def build(leaf, out_path, klayout=None):
                "-rd", f"device={leaf.device}", "-rd", f"cell={leaf.name}", "-rd", f"out={partial}"]
     for key, value in pcell_values(leaf).items():
         command += ["-rd", f"{key}={value}"]
-    # The kit's PCell library writes preprocessed modules as fixed names in
-    # the temporary folder, so parallel KLayout runs each get their own.
-    scratch = tempfile.mkdtemp(prefix=f"leaf_{leaf.name}_")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=scratch)
-    env.setdefault("HOME", scratch)
     try:
-        try:
-            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"error: KLayout did not finish {leaf.name} within 300 s") from None
+        result = _run_pcells(command, leaf.name, 300)
         if result.returncode != 0 or "LEAF OK" not in result.stdout:
             raise SystemExit(f"error: KLayout failed on {leaf.name}:\n{result.stdout}{result.stderr}")
         os.replace(partial, out_path)
     finally:
         if os.path.exists(partial):
             os.unlink(partial)
-        shutil.rmtree(scratch, ignore_errors=True)
     return out_path
 
 
@@ -228,22 +238,9 @@ def cmim_plates(first, last, step, klayout=None):
     Returns {side in um: (x0, y0, x1, y1)} in um from the MIM's lower left
     corner, all sides drawn in one KLayout run.
     """
-    kit = tech.pdk_root()
-    binary = shutil.which(klayout or os.environ.get("KLAYOUT", "klayout"))
-    if binary is None:
-        raise SystemExit("error: KLayout is not on PATH; it draws the kit's PCells")
-    command = [binary, "-zz", "-r", str(PLATES_SCRIPT),
+    command = [_klayout(klayout), "-zz", "-r", str(PLATES_SCRIPT),
                "-rd", f"first={first}", "-rd", f"last={last}", "-rd", f"step={step}"]
-    scratch = tempfile.mkdtemp(prefix="plates_")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"), TMPDIR=scratch)
-    env.setdefault("HOME", scratch)
-    try:
-        try:
-            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
-        except subprocess.TimeoutExpired:
-            raise SystemExit("error: KLayout did not draw the cmim sides within 600 s") from None
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
+    result = _run_pcells(command, "the cmim sides", 600)
     lines = result.stdout.splitlines()
     if result.returncode != 0 or "PLATES OK" not in lines or "PLATES DBU 0.001" not in lines:
         raise SystemExit(f"error: KLayout failed to draw the cmim sides:\n{result.stdout}{result.stderr}")

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from sercaplayout import leaves as leafmod
+from sercaplayout.design import spelled
 from sercaplayout.layout import Canvas
 from sercaplayout.spice import Subckt
 from sercaplayout.tech import GRID, LAYERS, snap
@@ -98,13 +99,6 @@ def _whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def _shown(value):
-    """A value as the design file spells it."""
-    if isinstance(value, bool):
-        return f"{str(value).lower()} (a boolean)"
-    return repr(value)
-
-
 def _floor_grid(value):
     return math.floor(value / GRID + 1e-6) * GRID
 
@@ -161,7 +155,7 @@ def check(params):
     for key in ("rows", "columns", "ring"):
         value = getattr(params, key)
         if not _whole(value) or value < 1:
-            raise ArrayError(f"array {params.name}: {key} must be a whole number of at least 1, got {_shown(value)}")
+            raise ArrayError(f"array {params.name}: {key} must be a whole number of at least 1, got {spelled(value)}")
     if (params.rows * params.columns) % 2:
         raise ArrayError(f"array {params.name}: rows times columns must be even, so that every site "
                          "has a point-symmetric partner")
@@ -172,7 +166,7 @@ def check(params):
         if not (isinstance(group, str) and group.isidentifier()) or group == DUMMY:
             raise ArrayError(f"array {params.name}: group name {group!r} is not usable")
         if not _whole(units):
-            raise ArrayError(f"array {params.name}: group {group} needs a whole number of units, got {_shown(units)}")
+            raise ArrayError(f"array {params.name}: group {group} needs a whole number of units, got {spelled(units)}")
         if units < 1:
             raise ArrayError(f"array {params.name}: group {group} has {units} units; every group needs at least one")
     if len(set(names)) != len(names):
@@ -187,7 +181,7 @@ def check(params):
         if role not in SECTION_ROLES:
             raise ArrayError(f"array {params.name}: section role {role!r} is not one of m, n and h")
         if group not in names:
-            raise ArrayError(f"array {params.name}: section role {role} = {_shown(group)} names no group")
+            raise ArrayError(f"array {params.name}: section role {role} = {spelled(group)} names no group")
     if params.section and sorted(roles) != sorted(SECTION_ROLES):
         missing = [role for role in SECTION_ROLES if role not in roles]
         raise ArrayError(f"array {params.name}: the section must name each of m, n and h once; "
