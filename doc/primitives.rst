@@ -353,7 +353,10 @@ cells.
 .. include:: generated/cmim_insets.rst
 
 A 12 um unit holds three lines, as does a 10 um unit, whose plate lies
-0.04 um outside MIM. The bottom plates are joined by Metal4 lines under the row, one for each
+0.04 um outside MIM. Before commit b2bb98c the slots were placed for a
+plate 0.33 um inside MIM on every side, so a 10 um unit held two lines,
+and every side whose plate lies further inside was refused (6, 11 and
+16 um among them). The bottom plates are joined by Metal4 lines under the row, one for each
 group, with a two by two array of Via4 up to the plate of each unit.
 Each Metal4 line lies halfway between two TopMetal2 lines, so that a top
 line never lies straight above a bottom line where the two cross the gap
@@ -445,8 +448,13 @@ signal in each phase, with the sign of its side, so it moves the pole, the
 zero or both. k_effective is the k of the all-pass model whose phase fits
 best at the tones of the response bench (f/fs of 0.05 to 0.45).
 
-The figures below were printed by ``signoff run signoff/allpass.toml`` on
-commit 755dfa3 (Sun Dec 20 2026). The hand value of a unit is
+The figures below were printed by ``signoff sim signoff/allpass.toml
+capratio`` on commit 1c9e4a4. The main array's figures are those that
+``signoff run signoff/allpass.toml`` printed on commit 755dfa3. The CMFB
+array's figures changed on commit b2bb98c, because a 10 um unit now holds
+three top-plate lines and its placement changed with them (section 4.3).
+On commit 755dfa3 its unit values were 152.55 to 152.56 fF at tt, and the
+worst ratio error was that of the main array. The hand value of a unit is
 217.92 fF at typical (1.5 fF/um2 of area and 0.04 fF/um of edge for a
 12 um square), 196.32 fF at ff (cap bcs, 0.9 of the area term) and
 239.52 fF at ss (cap wcs, 1.1 of the area term).
@@ -462,23 +470,23 @@ commit 755dfa3 (Sun Dec 20 2026). The hand value of a unit is
      - k_zero p, n
      - k_effective
    * - tt
-     - 0.056
+     - 0.057
      - 218.76 to 218.88
-     - 152.55 to 152.56
+     - 152.47 to 152.56
      - 0.642835, 0.642863
      - 0.642846, 0.642836
      - 0.642845
    * - ff
-     - 0.062
+     - 0.063
      - 197.16 to 197.28
-     - 137.55 to 137.56
+     - 137.47 to 137.56
      - 0.642833, 0.642863
      - 0.642845, 0.642834
      - 0.642844
    * - ss
-     - 0.051
+     - 0.052
      - 240.36 to 240.48
-     - 167.55 to 167.56
+     - 167.47 to 167.56
      - 0.642837, 0.642862
      - 0.642847, 0.642838
      - 0.642846
@@ -488,7 +496,46 @@ share for every group. The extracted k_effective lies 1.2e-5 below
 9/14 = 0.642857, which is about 0.1 fF of net upward coupling at the
 plan's 1.2e-4 per fF. It is well inside the coefficient window (0.641517
 to 0.642857), so the finite-gain shift of the OTA can still be aimed at
-the middle of the window.
+the middle of the window. The CMFB array's worst ratio error (Cc against
+Cs) grew from about 0.01 % to 0.06 % with its new placement. It stays far
+inside the 1 % of the capacitor_ratio row, and neither group enters the
+section's coefficient.
+
+The arrays of 6 and 16 um units were measured in the same way, by the
+benches capratio_unit6 and capratio_unit16, which no row uses. The
+figures below were printed by ``signoff sim signoff/allpass.toml
+capratio_unit6`` and ``capratio_unit16`` on commit 1c9e4a4. The hand
+value of a 6 um unit is 54.96 fF at tt, 49.56 fF at ff and 60.36 fF at
+ss, and that of a 16 um unit 386.56, 348.16 and 424.96 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - array_unit6, ratio error (%)
+     - array_unit6, unit values (fF)
+     - array_unit16, ratio error (%)
+     - array_unit16, unit values (fF)
+   * - tt
+     - 0.071
+     - 55.35 to 55.39
+     - 0.034
+     - 387.53 to 387.66
+   * - ff
+     - 0.078
+     - 49.95 to 49.99
+     - 0.037
+     - 349.13 to 349.26
+   * - ss
+     - 0.064
+     - 60.75 to 60.79
+     - 0.031
+     - 425.93 to 426.06
+
+The wiring adds about 0.4 fF to a 6 um unit (0.7 %) and 1.0 fF to a
+16 um unit (0.3 %). The 6 um array has one top-plate line over each unit,
+so each row holds one group, and its ratio error is the largest of the
+arrays built.
 
 Two layout choices keep the coupling this low. In the first drawn
 version, the bottom-plate trunks lay beside the top-plate trunks and

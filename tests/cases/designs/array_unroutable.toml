@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# array_unroutable.toml  Four groups where a 10 um unit holds two lines
+# array_unroutable.toml  Four groups where a 10 um unit holds three lines
 # ----------------------------------------------------------------------
 
 kit  = "ihp-sg13g2"
