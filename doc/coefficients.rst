@@ -148,7 +148,8 @@ fraction inside is accepted, so 9/14 and 18/28 both pass. A ratio outside
 the window ends the command with an error that gives the design's n/m,
 the n/m chosen by the step and the window. No JSON file is written, and
 ``make`` stops, because the ``cells`` target depends on
-``build/coefficients.json``. A design without a section array passes with
+``build/coefficients.json``. The rule of every capacitor array cell waits
+for that file, so no array is drawn before its ratio is checked. A design without a section array passes with
 a line that says so.
 
 3. Results

@@ -12,7 +12,9 @@ At this stage the default design holds 15 test cells (six transmission
 gates, two single devices in rings, three capacitor array cells, two
 differential pairs and two cascode mirrors), which need 33 kit PCell
 leaves, and ``make`` also runs the coefficient step and the section
-floorplan.
+floorplan. Commit b2bb98c added four capacitor array cells, so the
+default design now holds 19 test cells and 34 leaves. The times below
+were not measured again after that commit.
 
 2. Run
 ======
