@@ -140,9 +140,9 @@ filter with a stopband edge of 0.274 pi
 -----------------
 
 Every ``[capacitor_array.NAME]`` table of the design file that has a
-``section`` is checked. Its section must name groups for the roles m and
-n, and n/m is the number of units of the n group over that of the m
-group. The ratio must lie inside the coefficient window of section 2.3,
+``section`` is checked. The array check refuses a section that does not
+name each of the roles m, n and h once (doc/primitives.rst, section 4.1),
+and n/m is the number of units of the n group over that of the m group. The ratio must lie inside the coefficient window of section 2.3,
 edges included, with a margin of 1e-12 for float rounding only. Any
 fraction inside is accepted, so 9/14 and 18/28 both pass. A ratio outside
 the window ends the command with an error that gives the design's n/m,

@@ -307,10 +307,6 @@ def section_ratios(design, path):
             raise CoefficientError(f"{path}: [capacitor_array.{array_name}] is not a table")
         if "section" not in table:
             continue
-        for role in ("n", "m"):
-            if not isinstance(table["section"], dict) or role not in table["section"]:
-                raise CoefficientError(f"{path}: the section of [capacitor_array.{array_name}] names no group "
-                                       f"for role {role}, so its n/m cannot be held against the k window")
         try:
             params = cells.array_params(design, array_name)
         except cells.CellError as error:

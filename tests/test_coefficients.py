@@ -247,7 +247,8 @@ FILTER_REFUSALS = [
                                                   "attenuation 39.014478 dB from 0.274 pi",
                                                   "40 dB of [filter] attenuation"],                id="stopband early"),
     pytest.param("filter_garbled.toml",          ["not valid TOML"],                               id="garbled"),
-    pytest.param("section_no_n.toml",            ["[capacitor_array.main] names no group for role n"], id="section no n"),
+    pytest.param("section_no_n.toml",            ["array main: the section must name each of m, n and h once",
+                                                  "lacks n"],                                      id="section no n"),
     pytest.param("../designs/nokit.toml",        ["kit 'nokit' is not supported"],                 id="nokit"),
 ]
 
