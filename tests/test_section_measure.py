@@ -20,15 +20,26 @@ STARTUP = "sercaplayout.measure.startup"
 PD      = "sercaplayout.measure.powerdown"
 GAIN    = "sercaplayout.measure.otagain"
 
-VCM      = 0.6      # V
-RELEASE  = 20.0     # us
-CHANGE   = 25.5     # us, x changes at the first 0.5 us instant after release + 5 us
-END      = 60.0     # us
-GRID     = 0.01     # us
-STEP     = 0.2      # V
-BAND     = 0.01
-K        = 9 / 14
-BOOSTERS = ("xdut.xota.xba1", "xdut.xota.xba2")
+VDD         = 1.2      # V, pd while asserted
+VCMO        = 0.6      # V
+INPUT_CM    = {"low": 0.55, "held": 0.65}    # V
+HELD        = {"low": 0.0, "held": 0.2}      # V, differential input through power-down
+RELEASE     = {"low": 2.0, "held": 2.495}    # us, pd falls
+REGISTER    = {"low": 2.5, "held": 3.5}      # us, first update after the register lets go
+APPLY       = 1.5      # us, the held input is applied
+CHANGE      = 10.5     # us, x steps 8.5 and 8.005 us after the two releases
+END         = 27.0     # us
+GRID        = 0.01     # us
+STEP        = 0.2      # V
+BAND        = 0.01
+K           = 9 / 14
+LIMIT       = 5.0      # us, settle_us row
+VECTORS     = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(pd)")
+BOOSTERS    = ("xdut.xota.xba1", "xdut.xota.xba2")
+
+# Records that probe an edge of the band run to SETTLED_END, because at END the section's step response
+# still holds 0.2 % of the step, a few percent of the band, in the steady value read from it.
+SETTLED_END = 40.0     # us
 
 SAMPLE_TEXT = SAMPLE.read_text()
 PSP_ROW     = "        ids           1.83234e-06           1.83243e-06           1.83211e-06"
@@ -38,12 +49,18 @@ PSP_ROW     = "        ids           1.83234e-06           1.83243e-06          
 # Synthetic records
 # ----------------------------------------------------------------------
 
-def held_input(start, step=STEP, change=CHANGE):
-    return lambda t: np.where(t >= change, start + step, start)
+def held_input(case, step=STEP, change=CHANGE):
+    """x of the case: its held input from APPLY on, and the step at change."""
+    return lambda t: np.where(t >= APPLY, HELD[case], 0.0) + np.where(t >= change, step, 0.0)
 
 
-def decay(amplitude, tau):
-    return lambda t: np.where(t > RELEASE, amplitude * np.exp(-(t - RELEASE) / tau), amplitude)
+def pd_level(release):
+    """VDD before the release and 0 after; a sample on the release itself reads half."""
+    return lambda t: np.interp(t, [release - GRID / 2, release + GRID / 2], [VDD, 0.0])
+
+
+def decay(amplitude, tau, release):
+    return lambda t: np.where(t > release, amplitude * np.exp(-(t - release) / tau), amplitude)
 
 
 def section_outputs(start, step=STEP, ratio=1.0, residue_p=None, residue_n=None, change=CHANGE):
@@ -53,26 +70,32 @@ def section_outputs(start, step=STEP, ratio=1.0, residue_p=None, residue_n=None,
             periods = np.maximum(np.floor(t - change), 0)
             response = np.where(t >= change, 1 - (1 + K * ratio) * K ** periods, 0)
             extra = residue(t) if residue else 0
-            return VCM + sign * (start + step * response) / 2 + extra
+            return VCMO + sign * (start + step * response) / 2 + extra
         return value
     return side(1, residue_p), side(-1, residue_n)
 
 
-def write_record(path, outp, outn, xd, end=END, names=("v(outp)", "v(outn)", "v(inp)", "v(inn)")):
+def residues(amplitude, tau, release):
+    """Residues of equal size and opposite sign, which leave the common mode alone."""
+    return {"residue_p": decay(amplitude, tau, release), "residue_n": decay(-amplitude, tau, release)}
+
+
+def write_record(path, case, outp, outn, xd, pd, end=END, names=VECTORS):
     time = np.arange(round(end / GRID) + 1) * GRID
-    vectors = {"v(outp)": outp(time), "v(outn)": outn(time), "v(inp)": VCM + xd(time) / 2,
-               "v(inn)": VCM - xd(time) / 2}
+    vectors = {"v(outp)": outp(time), "v(outn)": outn(time), "v(inp)": INPUT_CM[case] + xd(time) / 2,
+               "v(inn)": INPUT_CM[case] - xd(time) / 2, "v(pd)": pd(time)}
     columns = [time * 1e-6] + [vectors[name] for name in names]
     rows = [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join([" ".join(("time",) + tuple(names))] + rows) + "\n")
     return path
 
 
-def write_case(folder, case, size="full", outputs=None, change=CHANGE, **options):
-    start = {"vcmo": 0.0, "held": STEP}[case]
-    outp, outn = outputs or section_outputs(start)
-    return write_record(startup.record_path(folder, case, size), outp, outn, held_input(start, change=change),
-                        **options)
+def write_case(folder, case, size="full", outputs=None, step=STEP, change=CHANGE, release=None, pd=None,
+               **options):
+    outp, outn = outputs or section_outputs(HELD[case], step=step, change=change)
+    pd = pd or pd_level(RELEASE[case] if release is None else release)
+    return write_record(startup.record_path(folder, case, size), case, outp, outn,
+                        held_input(case, step, change), pd, **options)
 
 
 def write_settled(folder, sizes=startup.SIZES):
@@ -83,9 +106,9 @@ def write_settled(folder, sizes=startup.SIZES):
     return folder
 
 
-def sequence_outputs(start, change, k=K):
-    """y[n] = x[n-1] + k (y[n-1] - x[n]) per side, updated at each 0.5 us instant from a zero state at release."""
-    updates = np.arange(RELEASE + 0.5, END, 1.0)
+def sequence_outputs(start, change, first_update, k=K, end=END):
+    """y[n] = x[n-1] + k (y[n-1] - x[n]) per side, updated each period from first_update, from a zero state."""
+    updates = np.arange(first_update, end, 1.0)
     held = np.where(updates >= change, start + STEP, start) / 2
     state, previous, values = 0.0, start / 2, []
     for x in held:
@@ -97,14 +120,24 @@ def sequence_outputs(start, change, k=K):
     def side(sign):
         def value(t):
             index = np.searchsorted(updates, t, side="right") - 1
-            return VCM + sign * np.where(index >= 0, values[np.maximum(index, 0)], 0.0)
+            return VCMO + sign * np.where(index >= 0, values[np.maximum(index, 0)], 0.0)
         return value
     return side(1), side(-1)
 
 
-def first_read_at_or_after(crossing):
-    """Settle time of a read grid at 0.48 and 0.98 of each period, counted from the release."""
-    return math.ceil(round((crossing - 0.48) / 0.5, 9)) * 0.5 + 0.48
+def first_read_at_or_after(crossing, release):
+    """Settle time of the first read at or after release + crossing, counted from the release.
+
+    Reads sit at 0.48 and 0.98 us of each period: 0.48 and 0.98 us after a release at 2.0 us, and
+    0.485 and 0.985 us after one at 2.495 us.
+    """
+    instant = math.ceil(round((release + crossing - 0.48) / 0.5, 9)) * 0.5 + 0.48
+    return instant - release
+
+
+def band_entry(amplitude, tau, steady):
+    """Time for a residue amplitude exp(-t / tau) to fall to the band of steady."""
+    return tau * math.log(amplitude / (BAND * steady))
 
 
 def printed(stdout):
@@ -174,10 +207,11 @@ def write_log(folder, text):
 def test_wrdata_read_back(tmp_path):
     path = write_case(tmp_path, "held")
     names, data = spiceout.read_wrdata(path)
-    assert names == ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"]
-    assert data.shape == (round(END / GRID) + 1, 5)
+    assert names == ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(pd)"]
+    assert data.shape == (round(END / GRID) + 1, 6)
     assert data[-1, 0] == pytest.approx(END * 1e-6)
-    assert data[0, 3] - data[0, 4] == pytest.approx(STEP)
+    assert data[-1, 3] - data[-1, 4] == pytest.approx(HELD["held"] + STEP)
+    assert (data[0, 5], data[-1, 5]) == (VDD, 0.0)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -249,121 +283,223 @@ def test_show_refusals(text, words):
 
 
 # ----------------------------------------------------------------------
+# Start-up: release of pd
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("time, pd, release", [
+    pytest.param((2.48, 2.49, 2.50, 2.51), (1.2, 1.2, 0.0, 0.0), 2.495, id="held-between-samples"),
+    pytest.param((1.99, 2.00, 2.01), (1.2, 0.6, 0.0), 2.0, id="low-on-a-sample"),
+    pytest.param((1.995, 2.0, 2.001, 2.005), (1.2, 1.2, 0.0, 0.0), 2.0005, id="bench-edge-of-1ns"),
+    pytest.param((2.99, 3.00, 3.01, 3.02), (1.2, 0.9, 0.3, 0.0), 3.005, id="uneven-fall"),
+    pytest.param((2.49, 2.50, 2.51), (1.0, 1.0, 0.0), 2.505, id="half-of-a-lower-start"),
+])
+def test_release_read_from_pd(time, pd, release):
+    """pd passes half its starting level at the hand value, on a straight line between samples."""
+    assert startup.release_time(np.array(time), np.array(pd), "record") == pytest.approx(release, abs=1e-12)
+
+
+@pytest.mark.parametrize("case, release, first_read", [
+    ("low",  2.0,   0.48),
+    ("held", 2.495, 0.485),
+    ("held", 2.0,   0.48),
+])
+def test_release_of_each_case_from_its_record(tmp_path, case, release, first_read):
+    """Each case's release comes from its own pd; a settled record settles at the first read after it."""
+    result = startup.measure_case(write_case(tmp_path, case, release=release))
+    assert result["release_us"] == pytest.approx(release)
+    assert result["step_us"] == pytest.approx(10.98)
+    assert result["settle_p"] == pytest.approx(first_read)
+    assert result["settle_n"] == pytest.approx(first_read)
+    assert not result["failed"]
+
+
+# ----------------------------------------------------------------------
 # Start-up: settle times against hand counts
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau_p, tau_n", [(1.0, 0.6), (0.6, 1.0)])
-def test_exponential_settle_against_hand_count(tmp_path, tau_p, tau_n):
-    outputs = section_outputs(0.0, residue_p=decay(0.1, tau_p), residue_n=decay(-0.1, tau_n))
-    result = startup.measure_case(write_case(tmp_path, "vcmo", outputs=outputs))
-    expected = {side: first_read_at_or_after(tau * math.log(0.1 / (BAND * VCM)))
-                for side, tau in (("p", tau_p), ("n", tau_n))}
-    assert sorted(expected.values()) == pytest.approx([1.98, 2.98])
-    assert result["settle_p"] == pytest.approx(expected["p"])
-    assert result["settle_n"] == pytest.approx(expected["n"])
-    assert result["settle"] == pytest.approx(2.98)
+@pytest.mark.parametrize("case, tau_p, tau_n, settle_p, settle_n", [
+    ("low",  1.0, 0.6, 2.98,  1.98),
+    ("low",  0.6, 1.0, 1.98,  2.98),
+    ("held", 1.0, 0.6, 2.985, 1.985),
+    ("held", 0.6, 1.0, 1.985, 3.485),
+])
+def test_exponential_settle_against_hand_count(tmp_path, case, tau_p, tau_n, settle_p, settle_n):
+    release = RELEASE[case]
+    outputs = section_outputs(HELD[case], residue_p=decay(0.1, tau_p, release),
+                              residue_n=decay(-0.1, tau_n, release))
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs, end=SETTLED_END))
+
+    # Hand count
+    hand_p = first_read_at_or_after(band_entry(0.1, tau_p, VCMO + HELD[case] / 2), release)
+    hand_n = first_read_at_or_after(band_entry(0.1, tau_n, VCMO - HELD[case] / 2), release)
+    assert (hand_p, hand_n) == pytest.approx((settle_p, settle_n))
+
+    assert result["settle_p"] == pytest.approx(settle_p)
+    assert result["settle_n"] == pytest.approx(settle_n)
+    assert result["settle"] == pytest.approx(max(settle_p, settle_n))
     assert not result["failed"]
 
 
-def test_section_sequence_against_hand_count(tmp_path):
-    late = CHANGE + 5
-    path = write_case(tmp_path, "held", outputs=sequence_outputs(STEP, late), change=late)
-    result = startup.measure_case(path, startup.Conditions(step_after_us=10))
+LIMIT_EDGES = [
+    pytest.param("low",  1.7,  4.98,  id="low-inside"),
+    pytest.param("low",  1.85, 5.48,  id="low-past"),
+    pytest.param("held", 1.6,  4.985, id="held-inside"),
+    pytest.param("held", 1.75, 5.485, id="held-past"),
+]
 
-    # Update n holds from release + n - 0.5 us; the 0.98 read follows 0.48 us later.
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("case, tau, settle", LIMIT_EDGES)
+def test_settle_either_side_of_the_limit(tmp_path, case, tau, settle, sign):
+    """A settle time one read either side of the row's 5 us comes out as measured; the script judges no limit.
+
+    In the held case the outn side, with the smaller steady value, is the later one.
+    """
+    release = RELEASE[case]
+    outputs = section_outputs(HELD[case], **residues(sign * 0.1, tau, release))
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs, end=SETTLED_END))
+    hand = first_read_at_or_after(band_entry(0.1, tau, VCMO - HELD[case] / 2), release)
+    assert hand == pytest.approx(settle)
+    assert abs(settle - LIMIT) < 0.5
+    assert result["settle"] == pytest.approx(settle)
+    assert result["settle_n"] == pytest.approx(settle)
+
+
+@pytest.mark.parametrize("timing", [
+    pytest.param("held", id="held"),
+    pytest.param("low",  id="held-input-low-timing"),
+])
+def test_section_sequence_against_hand_count(tmp_path, timing):
+    """Held input from a zero state, with pd falling as in the named case.
+
+    The held case's pd falls after phi1, so the register lets go one period later than in the low case.
+    """
+    release, first_update = RELEASE[timing], REGISTER[timing]
+    outputs = sequence_outputs(HELD["held"], CHANGE, first_update, end=SETTLED_END)
+    path = write_case(tmp_path, "held", outputs=outputs, release=release, end=SETTLED_END)
+    result = startup.measure_case(path)
+
+    # Update n holds from first_update + n - 1; the 0.98 read follows 0.48 us later.
     periods = {side: math.ceil(math.log(BAND * steady / 0.1) / math.log(K))
                for side, steady in (("p", 0.7), ("n", 0.5))}
     assert periods == {"p": 7, "n": 7}
-    assert result["settle_p"] == pytest.approx(periods["p"] - 0.02)
-    assert result["settle_n"] == pytest.approx(periods["n"] - 0.02)
-    assert abs(result["ratio"] - 1) < 0.01
+    settle = {"held": 7.485, "low": 6.98}[timing]
+    assert first_update + 7 - 1 + 0.48 - release == pytest.approx(settle)
+    assert result["settle_p"] == pytest.approx(settle)
+    assert result["settle_n"] == pytest.approx(settle)
+
+    # The step meets an error of k^n of the held value after n updates, which takes k^(n-1) (1 - k) off.
+    updates = round(CHANGE - first_update)
+    assert result["ratio"] == pytest.approx(1 - K ** (updates - 1) * (1 - K))
 
 
 def test_sequence_unsettled_at_the_step(tmp_path):
-    path = write_case(tmp_path, "held", outputs=sequence_outputs(STEP, CHANGE))
-    result = startup.measure_case(path)
+    """Held case with x moved to 8.5 us: five updates, from 3.5 us, leave 0.1 k^5 beyond the band."""
+    change = 8.5
+    outputs = sequence_outputs(HELD["held"], change, REGISTER["held"])
+    result = startup.measure_case(write_case(tmp_path, "held", outputs=outputs, change=change))
     assert 0.1 * K ** 5 > BAND * 0.7
-    assert result["settle"] == pytest.approx(25.48 - RELEASE + 1)
+    assert result["step_us"] == pytest.approx(8.98)
+    assert result["settle"] == pytest.approx(8.48 - RELEASE["held"] + 1)
     assert not result["failed"]
 
 
-@pytest.mark.parametrize("shift", [0.003, -0.003])
-def test_common_mode_shift_after_the_step(tmp_path, shift):
+@pytest.mark.parametrize("shift", [0.008, -0.008])
+@pytest.mark.parametrize("case, first_read", [("low", 0.48), ("held", 0.485)])
+def test_common_mode_shift_after_the_step(tmp_path, case, first_read, shift):
     """Outputs settled before the step stay settled when the common mode moves with the output level."""
     def moved(t):
         return np.where(t >= CHANGE, shift, 0.0)
 
-    outputs = section_outputs(STEP, residue_p=moved, residue_n=moved)
-    result = startup.measure_case(write_case(tmp_path, "held", outputs=outputs))
-    assert abs(shift) > BAND * 0.5 / 2
-    assert result["settle_p"] == pytest.approx(0.48)
-    assert result["settle_n"] == pytest.approx(0.48)
+    outputs = section_outputs(HELD[case], residue_p=moved, residue_n=moved)
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs))
+    assert abs(shift) > BAND * (VCMO + HELD[case] / 2)
+    assert result["settle_p"] == pytest.approx(first_read)
+    assert result["settle_n"] == pytest.approx(first_read)
 
 
 @pytest.mark.parametrize("change, unsettled", [(0.0016, True), (0.0014, False)])
-def test_common_mode_drift_edge(tmp_path, change, unsettled):
+@pytest.mark.parametrize("case", ["low", "held"])
+def test_common_mode_drift_edge(tmp_path, case, change, unsettled):
     """A common mode that moves by more than a quarter of the band over the last period has not settled."""
+    release = RELEASE[case]
+
     def ramp(t):
-        return np.where(t > RELEASE, -change * np.minimum(t - RELEASE, 5.5), 0.0)
+        return np.where(t > release, -change * np.minimum(t - release, CHANGE - release), 0.0)
 
-    outputs = section_outputs(0.0, residue_p=ramp, residue_n=ramp)
-    result = startup.measure_case(write_case(tmp_path, "vcmo", outputs=outputs))
-    assert (result["settle"] == pytest.approx(25.48 - RELEASE + 1)) == unsettled
+    outputs = section_outputs(HELD[case], residue_p=ramp, residue_n=ramp)
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs))
+    assert (result["settle"] == pytest.approx(10.48 - release + 1)) == unsettled
 
 
-@pytest.mark.parametrize("fraction, settle", [(0.0101, 3.98), (0.0099, 0.48), (-0.0101, 3.98), (-0.0099, 0.48)])
-def test_band_edges(tmp_path, fraction, settle):
+@pytest.mark.parametrize("fraction", [0.0101, 0.0099, -0.0101, -0.0099])
+@pytest.mark.parametrize("case, first_read, after_bump", [("low", 0.48, 3.98), ("held", 0.485, 3.485)])
+def test_band_edges(tmp_path, case, first_read, after_bump, fraction):
+    """A bump on outn over the read at 5.48 us, just outside or inside 1 % of its steady value."""
+    steady = VCMO - HELD[case] / 2
+
     def bump(t):
-        return np.where((t > 23.3) & (t < 23.7), fraction * VCM, 0.0)
+        return np.where((t > 5.3) & (t < 5.7), fraction * steady, 0.0)
 
-    result = startup.measure_case(write_case(tmp_path, "vcmo", outputs=section_outputs(0.0, residue_n=bump)))
-    assert result["settle_n"] == pytest.approx(settle)
-    assert result["settle_p"] == pytest.approx(0.48)
+    outputs = section_outputs(HELD[case], residue_n=bump)
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs, end=SETTLED_END))
+    assert result["settle_n"] == pytest.approx(after_bump if abs(fraction) > BAND else first_read)
+    assert result["settle_p"] == pytest.approx(first_read)
 
 
 @pytest.mark.parametrize("ratio, fails", [(0.89, True), (0.91, False), (1.11, True), (1.09, False)])
-def test_step_ratio_edges(tmp_path, ratio, fails):
-    result = startup.measure_case(write_case(tmp_path, "held", outputs=section_outputs(STEP, ratio=ratio)))
+@pytest.mark.parametrize("case, first_read", [("low", 0.48), ("held", 0.485)])
+def test_step_ratio_edges(tmp_path, case, first_read, ratio, fails):
+    result = startup.measure_case(write_case(tmp_path, case, outputs=section_outputs(HELD[case], ratio=ratio)))
     assert result["ratio"] == pytest.approx(ratio, abs=1e-6)
     assert result["failed"] == fails
-    assert result["settle"] == pytest.approx(END - RELEASE if fails else 0.48)
+    assert result["settle"] == pytest.approx(END - RELEASE[case] if fails else first_read)
 
 
-def test_failed_step_check_printed(tmp_path):
+@pytest.mark.parametrize("case, other, first_read", [("low", "held", 0.485), ("held", "low", 0.48)])
+def test_failed_step_check_printed(tmp_path, case, other, first_read):
     folder = write_settled(tmp_path / "run", sizes=("full",))
-    write_case(folder, "held", outputs=section_outputs(STEP, ratio=0.89))
+    write_case(folder, case, outputs=section_outputs(HELD[case], ratio=0.89))
     result = finish({"run": start_module(STARTUP, "--sizes", "full", env={"SIGNOFF_DIR": str(folder)})})["run"]
     assert result.returncode == 0, result.stderr
-    assert "step check failed in held full: ratio 0.89\n" in result.stdout
+    assert f"step check failed in {case} full: ratio 0.89\n" in result.stdout
+    assert f"  worst case at full size: {case}\n" in result.stdout
     figures = printed(result.stdout)
-    assert figures["settle_us"] == pytest.approx(END - RELEASE)
-    assert figures["settle_us_held"] == pytest.approx(END - RELEASE)
-    assert figures["settle_us_vcmo"] == pytest.approx(0.48)
-    assert figures["step_ratio_held"] == pytest.approx(0.89, abs=1e-5)
+    assert figures["settle_us"] == pytest.approx(END - RELEASE[case])
+    assert figures[f"settle_us_{case}"] == pytest.approx(END - RELEASE[case])
+    assert figures[f"settle_us_{other}"] == pytest.approx(first_read)
+    assert figures[f"step_ratio_{case}"] == pytest.approx(0.89, abs=1e-5)
 
 
 # ----------------------------------------------------------------------
 # Start-up: worst case and printed figures
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau_vcmo, tau_held", [(1.0, 0.6), (0.6, 1.0)])
-def test_worst_case_picked_either_way(tmp_path, tau_vcmo, tau_held):
-    for case, tau in (("vcmo", tau_vcmo), ("held", tau_held)):
-        start = {"vcmo": 0.0, "held": STEP}[case]
-        write_case(tmp_path, case, outputs=section_outputs(start, residue_p=decay(0.1, tau), residue_n=decay(-0.1, tau)))
-    figures, _ = startup.measure(tmp_path, ("full",))
-    expected = {case: first_read_at_or_after(tau * math.log(0.1 / (BAND * (VCM - start / 2))))
-                for case, tau, start in (("vcmo", tau_vcmo, 0.0), ("held", tau_held, STEP))}
-    assert expected["vcmo"] != expected["held"]
-    assert figures["settle_us_vcmo"] == pytest.approx(expected["vcmo"])
-    assert figures["settle_us_held"] == pytest.approx(expected["held"])
-    assert figures["settle_us"] == pytest.approx(max(expected.values()))
+@pytest.mark.parametrize("taus, settles, worst", [
+    pytest.param({"low": 1.85, "held": 1.6},  {"low": 5.48, "held": 4.985}, "low",  id="low-worse"),
+    pytest.param({"low": 1.7,  "held": 1.75}, {"low": 4.98, "held": 5.485}, "held", id="held-worse"),
+])
+def test_worst_case_picked_either_way(tmp_path, taus, settles, worst):
+    """settle_us is the worse of the two cases, which decides the row at 5 us either way."""
+    for case, tau in taus.items():
+        outputs = section_outputs(HELD[case], **residues(0.1, tau, RELEASE[case]))
+        write_case(tmp_path, case, outputs=outputs, end=SETTLED_END)
+    figures, lines = startup.measure(tmp_path, ("full",))
+    for case in startup.CASES:
+        hand = first_read_at_or_after(band_entry(0.1, taus[case], VCMO - HELD[case] / 2), RELEASE[case])
+        assert hand == pytest.approx(settles[case])
+        assert figures[f"settle_us_{case}"] == pytest.approx(settles[case])
+    assert figures["settle_us"] == pytest.approx(settles[worst])
+    assert figures["settle_us"] > LIMIT > min(settles.values())
+    assert f"  worst case at full size: {worst}" in lines
 
 
 def test_all_sizes_printed(tmp_path):
     folder = write_settled(tmp_path / "run")
-    write_case(folder, "vcmo", "half", outputs=section_outputs(0.0, residue_p=decay(0.1, 1.0)))
-    write_case(folder, "held", "quarter", outputs=section_outputs(STEP, residue_n=decay(0.1, 0.6)))
+    write_case(folder, "low", "half", end=SETTLED_END,
+               outputs=section_outputs(HELD["low"], residue_p=decay(0.1, 1.0, RELEASE["low"])))
+    write_case(folder, "held", "quarter", end=SETTLED_END,
+               outputs=section_outputs(HELD["held"], residue_n=decay(-0.1, 0.6, RELEASE["held"])))
     runs = {"all": start_module(STARTUP, env={"SIGNOFF_DIR": str(folder)}),
             "full": start_module(STARTUP, "--sizes", "full", env={"SIGNOFF_DIR": str(folder)})}
     results = finish(runs)
@@ -371,29 +507,46 @@ def test_all_sizes_printed(tmp_path):
         assert result.returncode == 0, result.stderr
         assert result.stderr == ""
         assert only_figures_hold_equals(result.stdout)
+
+    # Figures
     figures = printed(results["all"].stdout)
-    assert list(figures) == ["settle_us", "settle_us_half", "settle_us_quarter", "settle_us_vcmo", "settle_us_held",
-                             "step_ratio_vcmo", "step_ratio_held"]
-    assert figures["settle_us"] == pytest.approx(0.48)
+    assert list(figures) == ["settle_us", "settle_us_half", "settle_us_quarter", "settle_us_low", "settle_us_held",
+                             "step_ratio_low", "step_ratio_held"]
+    assert figures["settle_us"] == pytest.approx(0.485)
     assert figures["settle_us_half"] == pytest.approx(2.98)
-    assert figures["settle_us_quarter"] == pytest.approx(first_read_at_or_after(0.6 * math.log(0.1 / (BAND * 0.5))))
-    assert list(printed(results["full"].stdout)) == ["settle_us", "settle_us_vcmo", "settle_us_held",
-                                                     "step_ratio_vcmo", "step_ratio_held"]
+    assert figures["settle_us_quarter"] == pytest.approx(
+        first_read_at_or_after(band_entry(0.1, 0.6, VCMO - HELD["held"] / 2), RELEASE["held"]))
+    assert list(printed(results["full"].stdout)) == ["settle_us", "settle_us_low", "settle_us_held",
+                                                     "step_ratio_low", "step_ratio_held"]
+
+    # Listing
+    lines = results["all"].stdout.splitlines()
+    for size, worst in (("full", "held"), ("half", "low"), ("quarter", "held")):
+        assert any(line.startswith(f"  low   {size:8s} release at 2.000 us") for line in lines), size
+        assert any(line.startswith(f"  held  {size:8s} release at 2.495 us") for line in lines), size
+        assert f"  worst case at {size} size: {worst}" in lines
+
+
+# ----------------------------------------------------------------------
+# Start-up: steady value at the bench's end
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, tau, sign, settle", [
+    pytest.param("low",  1.7,  1,  4.98,  id="low-inside-read-past"),
+    pytest.param("low",  1.85, -1, 5.48,  id="low-past-read-inside"),
+    pytest.param("held", 1.6,  1,  4.985, id="held-inside-read-past"),
+    pytest.param("held", 1.75, -1, 5.485, id="held-past-read-inside"),
+])
+def test_settle_at_the_limit_at_the_bench_end(tmp_path, case, tau, sign, settle):
+    """Records of the limit test that end at 27 us, as the bench's do, 16 periods after the step."""
+    outputs = section_outputs(HELD[case], **residues(sign * 0.1, tau, RELEASE[case]))
+    result = startup.measure_case(write_case(tmp_path, case, outputs=outputs))
+    assert result["settle"] == pytest.approx(settle)
 
 
 # ----------------------------------------------------------------------
 # Start-up: refusals
 # ----------------------------------------------------------------------
-
-def no_step(folder):
-    write_record(startup.record_path(folder, "held", "full"), *section_outputs(STEP, step=0),
-                 held_input(STEP, step=0))
-
-
-def large_step(folder):
-    write_record(startup.record_path(folder, "held", "full"), *section_outputs(STEP, step=0.35),
-                 held_input(STEP, step=0.35))
-
 
 def with_nan(folder):
     path = startup.record_path(folder, "held", "full")
@@ -402,15 +555,36 @@ def with_nan(folder):
     path.write_text("\n".join(lines) + "\n")
 
 
+def pd_back_at(instant, release):
+    """pd released, then asserted again at instant."""
+    return lambda t: np.where(t >= instant, VDD, pd_level(release)(t))
+
+
+def pd_from_zero(release):
+    """pd low at the start, asserted at 0.5 us and released as in the bench."""
+    return lambda t: np.where(t < 0.5, 0.0, pd_level(release)(t))
+
+
+WITHOUT_PD  = VECTORS[:4]
+WITHOUT_INN = ("v(outp)", "v(outn)", "v(inp)", "v(pd)")
+
 STARTUP_REFUSALS = {
-    "missing file":    (lambda f: startup.record_path(f, "held", "full").unlink(), "startup_held_full.txt"),
-    "garbled file":    (lambda f: shutil.copy(GARBLED, startup.record_path(f, "held", "full")),
-                        "startup_held_full.txt:4: not a number"),
-    "missing column":  (lambda f: write_case(f, "held", names=("v(outp)", "v(outn)", "v(inp)")), "v(inn)"),
-    "nan":             (with_nan, "NaN"),
-    "no step":         (no_step, "no input step"),
-    "large step":      (large_step, "input step of 0.35"),
-    "short record":    (lambda f: write_case(f, "held", end=26.5), "too short"),
+    "missing low file":  (lambda f: startup.record_path(f, "low", "full").unlink(), "startup_low_full.txt"),
+    "missing held file": (lambda f: startup.record_path(f, "held", "full").unlink(), "startup_held_full.txt"),
+    "garbled file":      (lambda f: shutil.copy(GARBLED, startup.record_path(f, "held", "full")),
+                          "startup_held_full.txt:4: not a number"),
+    "missing column":    (lambda f: write_case(f, "held", names=WITHOUT_INN), "no vector v(inn)"),
+    "missing pd":        (lambda f: write_case(f, "low", names=WITHOUT_PD), "no vector v(pd)"),
+    "pd never falls":    (lambda f: write_case(f, "low", pd=lambda t: np.full_like(t, VDD)),
+                          "startup_low_full.txt: pd is never released"),
+    "pd rises again":    (lambda f: write_case(f, "held", pd=pd_back_at(15.0, RELEASE["held"])),
+                          "startup_held_full.txt: pd rises again after its release at 2.5 us"),
+    "pd starts at 0 V":  (lambda f: write_case(f, "low", pd=pd_from_zero(RELEASE["low"])),
+                          "startup_low_full.txt: pd starts at 0 V"),
+    "nan":               (with_nan, "NaN"),
+    "no step":           (lambda f: write_case(f, "held", step=0.0), "no input step"),
+    "large step":        (lambda f: write_case(f, "held", step=0.35), "input step of 0.35"),
+    "short record":      (lambda f: write_case(f, "held", end=26.97), "too short"),
 }
 
 
@@ -421,17 +595,28 @@ def test_startup_refusals(tmp_path):
         spoil(folder)
         folders[name] = folder
         runs[name] = start_module(STARTUP, "--sizes", "full", env={"SIGNOFF_DIR": str(folder)})
-    runs["absent size"] = start_module(STARTUP, env={"SIGNOFF_DIR": str(write_settled(tmp_path / "full_only",
-                                                                                      sizes=("full",)))})
+    full_only = write_settled(tmp_path / "full_only", sizes=("full",))
+    runs["absent size"] = start_module(STARTUP, env={"SIGNOFF_DIR": str(full_only)})
+    runs["release option"] = start_module(STARTUP, "--release-us", 20, env={"SIGNOFF_DIR": str(full_only)})
     runs["no run folder"] = start_module(STARTUP, unset=("SIGNOFF_DIR",))
     results = finish(runs)
+
+    # Command line and measure
     for name, (_, words) in STARTUP_REFUSALS.items():
         assert_refused(results[name], words)
         assert results[name].stdout == "", name
         with pytest.raises(MeasureError, match=re.escape(words)):
             startup.measure(folders[name], ("full",))
-    assert_refused(results["absent size"], "startup_vcmo_half.txt")
-    assert_refused(results["no run folder"], "SIGNOFF_DIR")
+
+    # Absent size, removed option and run folder
+    for name, words in (("absent size", "startup_low_half.txt"), ("release option", "--release-us"),
+                        ("no run folder", "SIGNOFF_DIR")):
+        assert_refused(results[name], words)
+        assert results[name].stdout == "", name
+    with pytest.raises(MeasureError, match="startup_low_half.txt"):
+        startup.measure(full_only)
+    with pytest.raises(MeasureError, match="no wrdata file"):
+        startup.measure(tmp_path / "absent", ("full",))
 
 
 # ----------------------------------------------------------------------

@@ -13,11 +13,11 @@ import numpy as np
 from sercaplayout.measure import spiceout
 from sercaplayout.measure.spiceout import MeasureError
 
-CASES   = ("vcmo", "held")
+CASES   = ("low", "held")
 SIZES   = ("full", "half", "quarter")
-VECTORS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)")
+VECTORS = ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(pd)")
 
-STEADY_PERIODS = 12     # record after the step, for a steady value
+STEADY_PERIODS = 16     # record after the step; the step response then holds 0.2 % of the step
 STEP_WINDOW    = 2      # periods either side of release + step-after
 STEP_RANGE     = (0.5, 1.5)
 DRIFT          = 0.25   # of the band: largest common-mode change over the last period before the step
@@ -27,9 +27,8 @@ DRIFT          = 0.25   # of the band: largest common-mode change over the last 
 class Conditions:
     """Timing and limits of the start-up bench; times in us."""
 
-    release_us:    float = 20.0
     step_v:        float = 0.2
-    step_after_us: float = 5.0
+    step_after_us: float = 8.0
     period_us:     float = 1.0
     reads:         tuple = (0.48, 0.98)
     band:          float = 0.01
@@ -51,6 +50,7 @@ class Record:
     outp: np.ndarray
     outn: np.ndarray
     xd:   np.ndarray    # held differential input
+    pd:   np.ndarray
 
 
 def record_path(folder, case, size):
@@ -59,8 +59,23 @@ def record_path(folder, case, size):
 
 def read_record(path):
     names, data = spiceout.read_wrdata(path)
-    outp, outn, inp, inn = (spiceout.column(names, data, name, path) for name in VECTORS)
-    return Record(data[:, 0] * 1e6, outp, outn, inp - inn)
+    outp, outn, inp, inn, pd = (spiceout.column(names, data, name, path) for name in VECTORS)
+    return Record(data[:, 0] * 1e6, outp, outn, inp - inn, pd)
+
+
+def release_time(time, pd, name):
+    """Instant at which pd falls through half its starting level, never to rise above it again."""
+    level = pd[0]
+    if not level > 0:
+        raise MeasureError(f"{name}: pd starts at {level:.6g} V, not asserted")
+    below = pd < level / 2
+    if not below.any():
+        raise MeasureError(f"{name}: pd is never released")
+    first = int(np.argmax(below))
+    if not below[first:].all():
+        raise MeasureError(f"{name}: pd rises again after its release at {time[first]:.6g} us")
+    fraction = (pd[first - 1] - level / 2) / (pd[first - 1] - pd[first])
+    return time[first - 1] + fraction * (time[first] - time[first - 1])
 
 
 # ----------------------------------------------------------------------
@@ -124,22 +139,20 @@ def measure_case(path, conditions=Conditions()):
     c = conditions
     record = read_record(path)
     name = Path(path).name
-    start, end = record.time[0], record.time[-1]
-    if not start <= c.release_us < end:
-        raise MeasureError(f"{name}: record from {start:.6g} to {end:.6g} us does not hold the release "
-                           f"at {c.release_us:.6g} us")
-    instants, phases = read_instants(c.release_us, end, c.period_us, c.reads)
+    end = record.time[-1]
+    release_us = release_time(record.time, record.pd, name)
+    instants, phases = read_instants(release_us, end, c.period_us, c.reads)
     xd = np.interp(instants, record.time, record.xd)
     outp = np.interp(instants, record.time, record.outp)
     outn = np.interp(instants, record.time, record.outn)
 
     # Input step
-    moved = np.abs(xd - np.interp(c.release_us, record.time, record.xd)) > c.step_v / 2
+    moved = np.abs(xd - np.interp(release_us, record.time, record.xd)) > c.step_v / 2
     if not moved.any():
         raise MeasureError(f"{name}: no input step of {c.step_v:.6g} V after the release")
     step = int(np.argmax(moved))
     step_us = instants[step]
-    expected_us = c.release_us + c.step_after_us
+    expected_us = release_us + c.step_after_us
     if abs(step_us - expected_us) > STEP_WINDOW * c.period_us or step == 0:
         raise MeasureError(f"{name}: input step read at {step_us:.6g} us, expected near {expected_us:.6g} us")
     if end - step_us < STEADY_PERIODS * c.period_us:
@@ -152,8 +165,8 @@ def measure_case(path, conditions=Conditions()):
     # Settle before the step
     before = slice(0, step)
     steady_p, steady_n = steady_values(outp, outn, phases, step, dx, c.band)
-    settle_p = settle_time(instants[before], outp[before], steady_p, c.release_us, c.band, c.period_us)
-    settle_n = settle_time(instants[before], outn[before], steady_n, c.release_us, c.band, c.period_us)
+    settle_p = settle_time(instants[before], outp[before], steady_p, release_us, c.band, c.period_us)
+    settle_n = settle_time(instants[before], outn[before], steady_n, release_us, c.band, c.period_us)
 
     # Step check
     # An output held still by a bias that never restarted can sit in the band; its step response cannot.
@@ -166,8 +179,8 @@ def measure_case(path, conditions=Conditions()):
     ratio = (yd[after_step[0]] - yd[before_step[-1]]) / (-c.k * dx)
     failed = abs(ratio - 1) > c.tolerance
 
-    settle = end - c.release_us if failed else max(settle_p, settle_n)
-    return {"settle_p": settle_p, "settle_n": settle_n, "settle": settle, "ratio": ratio,
+    settle = end - release_us if failed else max(settle_p, settle_n)
+    return {"release_us": release_us, "settle_p": settle_p, "settle_n": settle_n, "settle": settle, "ratio": ratio,
             "step_us": step_us, "failed": failed}
 
 
@@ -183,13 +196,16 @@ def measure(folder, sizes=SIZES, conditions=Conditions()):
     results = {size: {case: measure_case(record_path(folder, case, size), conditions) for case in CASES}
                for size in SIZES if size in sizes}
 
-    lines, failures = ["start-up after power-down, settle times in us"], []
+    lines, failures = ["start-up after power-down, settle times in us from the release of pd"], []
     for size, cases in results.items():
         for case, result in cases.items():
-            lines.append(f"  {case:5s} {size:8s} p {result['settle_p']:8.3f}  n {result['settle_n']:8.3f}"
+            lines.append(f"  {case:5s} {size:8s} release at {result['release_us']:.3f} us"
+                         f"  p {result['settle_p']:8.3f}  n {result['settle_n']:8.3f}"
                          f"  step at {result['step_us']:.3f} us, ratio {result['ratio']:.4f}")
             if result["failed"]:
                 failures.append(f"step check failed in {case} {size}: ratio {result['ratio']:.4g}")
+        worst = max(cases, key=lambda case: cases[case]["settle"])
+        lines.append(f"  worst case at {size} size: {worst}")
 
     figures = {}
     if "full" in results:
@@ -215,9 +231,8 @@ def _numbers(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sercaplayout.measure.startup",
                                      description="Start-up time after power-down, from the records in $SIGNOFF_DIR.")
-    parser.add_argument("--release-us", type=float, default=20.0, help="release of pd (us)")
     parser.add_argument("--step-v", type=float, default=0.2, help="differential input step (V)")
-    parser.add_argument("--step-after-us", type=float, default=5.0, help="input step after the release (us)")
+    parser.add_argument("--step-after-us", type=float, default=8.0, help="input step after the release (us)")
     parser.add_argument("--period-us", type=float, default=1.0, help="clock period (us)")
     parser.add_argument("--reads", type=_numbers, default=(0.48, 0.98), help="read fractions of the period")
     parser.add_argument("--band", type=float, default=0.01, help="settling band, fraction of the steady value")
@@ -226,7 +241,7 @@ def main(argv=None):
     parser.add_argument("--sizes", default=",".join(SIZES), help="CMFB capacitor sizes to measure")
     args = parser.parse_args(argv)
     try:
-        conditions = Conditions(args.release_us, args.step_v, args.step_after_us, args.period_us, args.reads,
+        conditions = Conditions(args.step_v, args.step_after_us, args.period_us, args.reads,
                                 args.band, args.k, args.tolerance)
         figures, lines = measure(spiceout.run_folder(), tuple(args.sizes.split(",")), conditions)
     except MeasureError as error:
