@@ -48,7 +48,11 @@ added the response bench proper (11 tones, H = DFT(y)/DFT(x), the
 phase-fitted coefficient with pole and zero), the thd bench and the
 schematic half of the planted fault extra_unit_both, and the
 gain_deviation, phase_deviation, coefficient and thd rows are judged on
-the schematic too (doc/response.rst). There is no layout of the OTA or
+the schematic too (doc/response.rst). The CMFB capacitors were then resized
+(Cc of two units and Cs of six per side), so that the section starts
+within the limit over an input common mode of VCMO - 50 mV to
+VCMO + 50 mV, and the startup bench runs both ends of that range
+(section 6, doc/ota.rst). There is no layout of the OTA or
 the section, no clock crossing rule and no noise or mc bench yet. Each of
 them stands in the project's pending list with the step that builds it.
 
@@ -84,7 +88,7 @@ The findings of the first review are listed below in the project's words.
      - Quartering Cc and Cs keeps the CMFB refresh factor at 0.5, and the preload leaves only (V_needed - V_bias) Cg/(2 Cc) at release. The cmfb_quarter fault can therefore leave start-up near 3 us. A quarter of two units cannot be drawn.
      - The CMFB capacitors sit in an array of their own with their own unit, whose side the patch halves. The fault is tried on the schematic first and is listed as a miss if it escapes. The reset is never weakened (sections 4.2, 4.5 and 7.4).
      - Startup bench at three corners with the CMFB capacitors at full, half and quarter size.
-     - Covered on the schematic, and the fault escapes as foreseen. The startup bench runs both cases with the CMFB capacitors as drawn, and the bench startup_cmfb (``benches/startup_cmfb.sp``) runs them with the unit side scaled by 1/sqrt(2) and by 1/2 (settle_us_half and settle_us_quarter). No row uses startup_cmfb, so it is run by hand with ``signoff sim`` and is left out of ``signoff run`` to save sign-off time (doc/response.rst, section 5). The planted fault cmfb_quarter (the unit side halved to 5 um) is not caught by the start-up row, so it stands as the listed miss allpass:faults:cmfb_quarter with the three measured times (doc/ota.rst, section 3).
+     - Covered on the schematic, and the fault escapes as foreseen. The startup bench runs both cases with the CMFB capacitors as drawn, and the bench startup_cmfb (``benches/startup_cmfb.sp``) runs them with the unit side scaled by 1/sqrt(2) and by 1/2 (settle_us_half and settle_us_quarter). No row uses startup_cmfb, so it is run by hand with ``signoff sim`` and is left out of ``signoff run`` to save sign-off time (doc/response.rst, section 5). The planted fault cmfb_quarter (the unit side halved to 5 um) is not caught by the start-up row, so it stands as the listed miss allpass:faults:cmfb_quarter with the measured times. With Cc of two units and Cs of six (finding C3), start-up took 3.98 us at full, half and quarter size at tt, ff and ss (``signoff sim`` of startup and startup_cmfb on the tree of commit c5d1d1f, doc/ota.rst, section 3.2).
    * - R4
      - high
      - A phi1 wire on Metal2 that crosses the Metal3 lead of a Cn top plate outside the array passes the clock crossing rule, although that net joins the summing node in phi2.
@@ -108,7 +112,7 @@ The findings of the first review are listed below in the project's words.
      - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.
      - The row is judged per side at VCMO and stated so in the datasheet. Signal switches gated by PD keep the state, and a differential start-up figure is taken with 0.2 V held through power-down (sections 4.4 and 7.2).
      - Startup bench with the 0.2 V differential case, and a hand check of the decay.
-     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of the VCMO case and a 0.2 V differential input applied during power-down. The hand check gives 11.5 periods here (section 6), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay. The response and thd benches start their records 30 periods after release, about 2.6 times the 11.6-period decay, and their figures on the schematic at tt, ff and ss (doc/response.rst) show that the section settles to its all-pass response from power-down with a signal present.
+     - Covered on the schematic. The startup bench reads both outputs at 0.48 and 0.98 us of every period and takes settle_us as the worse of case low (both inputs 50 mV below VCMO) and case held (a 0.2 V differential input 50 mV above VCMO, applied during power-down). The hand check gives 11.5 periods here (section 7), and ``tests/test_section_measure.py`` holds the script to the hand count of the section's decay. The response and thd benches start their records 30 periods after release, about 2.6 times the 11.6-period decay, and their figures on the schematic at tt, ff and ss (doc/response.rst) show that the section settles to its all-pass response from power-down with a signal present.
    * - R8
      - medium
      - Noise injected at VCMI or VCMO is common mode and cancels. Noise injected at the input passes the all-pass unchanged, so the bench would measure its own stimulus.
@@ -144,7 +148,7 @@ The findings of the first review are listed below in the project's words.
      - During the two-period CMFB reset the common-mode loop is open and the outputs drift towards a rail.
      - The outputs are held at VCMO during the reset (section 4.5).
      - Startup bench reading both outputs every half period from release.
-     - Covered on the schematic. During the reset each output is held at its own section input, which is VCMO in the VCMO case, and each summing node at VCMI (the fix of case S1). The output hold switches (4/0.13 um nmos, 8/0.13 um pmos) keep the outputs within 1 % against the OTA's open common mode. The startup bench reads both outputs every half period from release.
+     - Covered on the schematic. During the reset each output is held at its own section input and each summing node at VCMI (the fix of case S1), so the outputs start from the input's common mode, which the CMFB refresh then takes to VCMO (finding C1). The output hold switches (4/0.13 um nmos, 8/0.13 um pmos) keep the outputs within 1 % against the OTA's open common mode. The startup bench reads both outputs every half period from release.
    * - R14
      - low
      - The plan used 0.19 fF/um of cmim edge capacitance (a 225 fF unit, where the model gives 0.04 fF/um and 218 fF) and named mid-rail the transmission gate's best point, where it is the weakest.
@@ -160,7 +164,7 @@ built into the startup bench. S3 is not built yet and stands in the
 pending list as sercaplayout:case:flicker_noise. The plan does not yet
 carry a fix for any of them. The rule column states what the future bench must hold. Where a
 case suggests a fix, that fix is one way to meet the rule. The numbers of
-each case were checked here only by hand arithmetic (section 6).
+each case were checked here only by hand arithmetic (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +245,7 @@ at ss, and a THD of -95 dB and -100 dB, in the reviewer's run).
    * - V1
      - medium
      - The reset ties each output to its own input, so Cc and Cs take the input's common mode. With the input common mode 60 mV below VCMO, start-up at ss took 5.48 us, and 4.48 us at 40 mV below (reviewer's runs).
-     - Not repaired. The plan sets the input common mode at VCMO, and the start-up cases use it. The sensitivity is stated in doc/ota.rst, section 3.2, and the case stands in the pending list as sercaplayout:case:input_common_mode.
+     - Repaired. The plan now asks for start-up within 5 us over an input common mode of VCMO - 50 mV to VCMO + 50 mV (architecture plan, section 4.5). Cc is two CMFB units and Cs six per side, so each refresh leaves 0.25 of the error, and the startup bench runs the two ends of that range. The row holds at tt, ff and ss on the schematic, with 3.98 us in the worst case (section 6, finding C1, and doc/ota.rst, section 3.2), and the pending case sercaplayout:case:input_common_mode is removed.
    * - V2
      - medium
      - The start-up script took each side's steady value as its last output less half the input step, which assumes that the common mode does not move with the output level. At ss it moved 2.2 mV, 37 % of the band, and one side was reported settled 2 us late.
@@ -271,7 +275,51 @@ at ss, and a THD of -95 dB and -100 dB, in the reviewer's run).
      - The documents gave figures of an earlier netlist.
      - The figures of doc/ota.rst and signoff/pending were taken again from one run of the current tree.
 
-6. Hand arithmetic
+6. Review of the CMFB change and the OTA layout plan
+====================================================
+
+The change of the plan to start-up over the input common-mode range
+(architecture plan, section 4.5) and its OTA layout plan (section 6.3)
+were reviewed by one reviewer who had no part in them. The findings are
+listed below in the project's words, with the run that covers each. C2
+and C4 concern the OTA layout, which does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covering test or run, and status
+   * - C1
+     - high
+     - With Cs at three times Cc and the inputs 50 mV above VCMO at ss, the outputs lie in the band from 3.48 us, but the common mode still moves 2.5 mV over the last period before an input step at 5 us, more than the start-up measure's steadiness test allows, so settle_us reads 6.48 us. A pd that falls just after phi1 delays the release by one more period.
+     - The first input change comes 8 us after the release, settle_us is still judged against 5 us, the steadiness test and step check are unchanged, and the late pd is a case of the bench (section 4.5).
+     - Covered on the schematic. The startup bench (``benches/startup.sp``) runs case low (inputs 50 mV below VCMO, pd falling early in a period) and case held (0.2 V held 50 mV above VCMO, pd falling 5 ns after phi1), with the input step at 10.5 us, 8.5 and 8.0 us after the two releases. The post script reads each case's release from its own pd and refuses a missing case. settle_us is 3.98 us at tt, ff and ss (case held; case low 3.48 us), on the tree of commit c5d1d1f (doc/ota.rst, section 3.2). The steadiness test and step check are unchanged. The steady value is now taken 16 periods after the step rather than 12. At 12 the section's step response still held about 1 % of the step, and synthetic records of settle times one read either side of 5 us came out one read off, in both directions. At 16 they come out as counted by hand (``tests/test_section_measure.py::test_settle_at_the_limit_at_the_bench_end``).
+   * - C2
+     - medium
+     - 8 fF from each summing node to its own output, equal on both sides, takes the fitted k to 0.642872 at ss, above the window, and a comparison of totals between twin nets does not see it.
+     - A budget of 0.5 fF on each input's coupling to its own output less its coupling to the other, read apart by the twin check (section 6.3).
+     - Not covered yet. The twin check and the OTA layout come in step 6.
+   * - C3
+     - medium
+     - Cs of twelve units with Cc of four gives a CMFB array of 84.6 by 130.4 um, which leaves 19 um of the strip for the OTA at Lu = 12 um.
+     - Cc of two and Cs of six units keep the 16-unit array and its phi1 load (sections 4.5 and 6.3).
+     - Covered. The design file gives Cc 2 and Cs 6 per side in the same 4 by 4 array of 10 um units (doc/generated/array_placement.rst). cmfb_array and cap_arrays pass drc, lvs and pex, and the capratio bench gives a worst CMFB ratio error of 0.084, 0.093 and 0.076 % at tt, ff and ss (``signoff sim signoff/allpass.toml capratio`` on the tree of commit c5d1d1f). The floorplan table is unchanged. The larger Cg/(2 Cc) term moved the output common mode by at most 3.3 mV when the register let go (doc/ota.rst, section 1.4).
+   * - C4
+     - medium
+     - The first block table cut the beta-multiplier loop between two block cells, left the booster-gate pulls without a block, and gave the phase route to the section's switches no owner.
+     - The core, master and CMFB reference stand whole in ota_bias, the five booster-gate pulls in ota_amp, and the phase route belongs to the section floorplan and its crossing rule (sections 6.3 and 6.4).
+     - Not covered yet. The block cells come in step 6 and the crossing rule in step 7.
+   * - C5
+     - medium
+     - Both start-up cases at three input common modes add about 22 CPU-minutes to the sign-off.
+     - Two cases only, one at each end of the range, with a shorter power-down (section 4.5).
+     - Covered. The bench runs two 27 us transients per corner in place of two of 38 us, with pd released after 2 us. Run alone per corner under ``/usr/bin/time``, it took 154.6, 157.9 and 178.4 s of CPU at tt, ff and ss on commit c5d1d1f, against 173.8, 179.9 and 196.0 s for the bench of commit d212703 (doc/ota.rst, section 4). The sign-off time is given in doc/response.rst, section 5.
+
+7. Hand arithmetic
 ==================
 
 The numbers below were worked by hand in a scratch Python session from the

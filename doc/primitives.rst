@@ -273,7 +273,7 @@ the parameters below.
      - width of the dummy ring in sites
    * - groups
      - cm 14, cn 9, ch 9
-     - cc 4, cs 4
+     - cc 2, cs 6
      - units per side, in port order
    * - section
      - m cm, n cn, h ch
@@ -449,12 +449,17 @@ zero or both. k_effective is the k of the all-pass model whose phase fits
 best at the tones of the response bench (f/fs of 0.05 to 0.45).
 
 The figures below were printed by ``signoff sim signoff/allpass.toml
-capratio`` on commit 1c9e4a4. The main array's figures are those that
-``signoff run signoff/allpass.toml`` printed on commit 755dfa3. The CMFB
+capratio`` on the tree of commit c5d1d1f, in which the CMFB array holds Cc
+of two units and Cs of six per side (doc/ota.rst, section 1.4). The main
+array's figures are those that ``signoff run signoff/allpass.toml``
+printed on commit 755dfa3 and ``signoff sim`` on commit 1c9e4a4. The CMFB
 array's figures changed on commit b2bb98c, because a 10 um unit now holds
-three top-plate lines and its placement changed with them (section 4.3).
-On commit 755dfa3 its unit values were 152.55 to 152.56 fF at tt, and the
-worst ratio error was that of the main array. The hand value of a unit is
+three top-plate lines and its placement changed with them (section 4.3),
+and again on commit c5d1d1f with its groups. On commit 755dfa3 its unit
+values were 152.55 to 152.56 fF at tt, and the worst ratio error was that
+of the main array. On commit 1c9e4a4, with four units in each group, they
+were 152.47 to 152.56 fF and the worst ratio error was 0.057, 0.063 and
+0.052 % at tt, ff and ss. The hand value of a unit is
 217.92 fF at typical (1.5 fF/um2 of area and 0.04 fF/um of edge for a
 12 um square), 196.32 fF at ff (cap bcs, 0.9 of the area term) and
 239.52 fF at ss (cap wcs, 1.1 of the area term).
@@ -470,23 +475,23 @@ worst ratio error was that of the main array. The hand value of a unit is
      - k_zero p, n
      - k_effective
    * - tt
-     - 0.057
+     - 0.084
      - 218.76 to 218.88
-     - 152.47 to 152.56
+     - 152.46 to 152.58
      - 0.642835, 0.642863
      - 0.642846, 0.642836
      - 0.642845
    * - ff
-     - 0.063
+     - 0.093
      - 197.16 to 197.28
-     - 137.47 to 137.56
+     - 137.46 to 137.58
      - 0.642833, 0.642863
      - 0.642845, 0.642834
      - 0.642844
    * - ss
-     - 0.052
+     - 0.076
      - 240.36 to 240.48
-     - 167.47 to 167.56
+     - 167.46 to 167.58
      - 0.642837, 0.642862
      - 0.642847, 0.642838
      - 0.642846
@@ -497,7 +502,8 @@ share for every group. The extracted k_effective lies 1.2e-5 below
 plan's 1.2e-4 per fF. It is well inside the coefficient window (0.641517
 to 0.642857), so the finite-gain shift of the OTA can still be aimed at
 the middle of the window. The CMFB array's worst ratio error (Cc against
-Cs) grew from about 0.01 % to 0.06 % with its new placement. It stays far
+Cs) grew from about 0.01 % to 0.06 % with its three-line placement, and
+to 0.08 to 0.09 % with the groups of two and six units. It stays far
 inside the 1 % of the capacitor_ratio row, and neither group enters the
 section's coefficient.
 
@@ -759,7 +765,7 @@ layout rules (``make rules``, doc/rules.rst).
    * - main_array
      - the main array of the section (cm 14, cn 9, ch 9 per side, 12 um units, 8 by 8 in a dummy ring)
    * - cmfb_array
-     - the CMFB array (cc 4, cs 4 per side, 10 um units, 4 by 4 in a dummy ring)
+     - the CMFB array (cc 2, cs 6 per side, 10 um units, 4 by 4 in a dummy ring)
    * - cap_arrays
      - both arrays, the CMFB array below the main array; the capratio bench reads this cell
    * - array_unit6

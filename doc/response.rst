@@ -102,9 +102,12 @@ took 114 s against 148 s at 5 ns.
 ===========================
 
 The figures below were measured on the schematic (the ROW/schematic
-items) by the timed ``signoff run signoff/allpass.toml -j 2`` of section
-5, on the tree of commit 6b1a9b9. The response and thd figures are those
-of the rows and of the post scripts' logs.
+items) by one ``signoff run signoff/allpass.toml -j 6`` on the tree of
+commit c5d1d1f, after the CMFB change of doc/ota.rst, section 1.4. The
+response and thd figures are those of the rows and of the post scripts'
+logs. The same figures of commit 6b1a9b9, before the change, are those of
+the timed run of section 5, and doc/ota.rst, section 3.4, compares every
+row before and after the change.
 
 .. list-table::
    :header-rows: 1
@@ -115,18 +118,18 @@ of the rows and of the post scripts' logs.
      - ss
      - limit
    * - gain deviation (dB)
-     - 0.0167
-     - 0.0178
+     - 0.0168
+     - 0.0177
      - 0.0168
      - 0.2
    * - phase deviation (deg)
      - 0.0815
-     - 0.0947
-     - 0.0770
+     - 0.0949
+     - 0.0771
      - 1.0
    * - coefficient_error
-     - 0.350
-     - 0.240
+     - 0.353
+     - 0.234
      - 0.388
      - 1.0
    * - supply current (uA)
@@ -135,14 +138,14 @@ of the rows and of the post scripts' logs.
      - 107.98
      - 150
    * - THD at 0.6 Vpp (dB)
-     - -84.22
-     - -83.82
-     - -85.74
+     - -86.08
+     - -81.06
+     - -85.31
      - -50
    * - THD by ngspice's fourier (dB)
-     - -84.23
-     - -83.75
-     - -85.73
+     - -86.08
+     - -81.01
+     - -85.30
      - none
    * - tone at the output (V peak)
      - 0.2994
@@ -164,19 +167,19 @@ and the window of the coefficient row.
      - zero
      - gain g
    * - tt
-     - 0.642422
-     - 0.642073
-     - 0.642772
-     - 0.999212
+     - 0.642423
+     - 0.642065
+     - 0.642787
+     - 0.999207
    * - ff
-     - 0.642348
-     - 0.641973
-     - 0.642716
-     - 0.999140
+     - 0.642344
+     - 0.641970
+     - 0.642702
+     - 0.999138
    * - ss
      - 0.642447
-     - 0.642090
-     - 0.642805
+     - 0.642088
+     - 0.642803
      - 0.999224
    * - scipy, 9/14 and window
      - 0.642187
@@ -187,22 +190,22 @@ and the window of the coefficient row.
 3.1 Pole and zero
 -----------------
 
-The pole lies 0.00078 (tt), 0.00088 (ff) and 0.00077 (ss) below 9/14.
+The pole lies 0.00079 (tt), 0.00089 (ff) and 0.00077 (ss) below 9/14.
 With the OTA's measured dc gain (64.85, 63.86 and 65.64 dB at 0.6 V
 output, doc/ota.rst), the charge equation of the architecture plan,
 section 4.1, gives 1.06/A, or 0.00060, 0.00068 and 0.00055. The measured
 shift is therefore 1.3 to 1.4 times the plan's. The charge equation leaves
 out the hold phase, in which Cn samples an output that the OTA holds
 through Ch with its own finite-gain error, and the settling of each phi2.
-Neither was separated by a run. The zero lies 0.00009 (tt), 0.00014 (ff)
+Neither was separated by a run. The zero lies 0.00007 (tt), 0.00016 (ff)
 and 0.00005 (ss) below 9/14, where the plan's equation leaves it
 unchanged. Its cause (switch charge, or coupling of the Cn plates) was
 not traced, because the coefficient stays within the window.
 
 The phase-fitted k equals the mean of the fitted pole and zero within
-4e-6 at every corner, so k moves by about half the pole's shift. This is
+8e-6 at every corner, so k moves by about half the pole's shift. This is
 the rate of -0.53/A that the reviewer's model of the booster review gave,
-rather than -0.85/A of the behavioural run. The coefficient sits 0.24 to
+rather than -0.85/A of the behavioural run. The coefficient sits 0.23 to
 0.39 of the rounding error above the scipy value, inside the window,
 and its numerical spread (section 2.3) is about 0.02.
 
@@ -213,7 +216,8 @@ The fault adds one unit to the n group of side p in the schematic, so
 that side's ratio is 10/14 (``tests/faults/extra_unit_both.patch``). The
 timed run of section 5 on commit 6b1a9b9 found it in
 phase_deviation/schematic at 6.77 to 6.79 deg over tt, ff and ss, against
-1.0 deg. In the CI run on commit 25082d3 it was one of the three faults
+1.0 deg, and the run of doc/ota.rst, section 3, on commit c5d1d1f at
+6.77 to 6.79 deg again. In the CI run on commit 25082d3 it was one of the three faults
 caught (faults 3 of 4, cmfb_quarter being the listed miss). An ideal section whose differential
 response is the mean of one side at 10/14 and the other at 9/14 gives
 7.46 deg at bin 5. The layout half of the fault comes with the section
