@@ -4,8 +4,8 @@
 * VCMO, and pd falls early in a period, before phi1. Case held applies a
 * 0.2 V differential input 50 mV above VCMO at 1.5 us, during power-down,
 * and pd falls just after phi1 ends, which delays the register's release
-* by one period. In both, the input steps by 0.2 V at 10.5 us, the first
-* change of the held input 8 us after release. The CMFB capacitors are as
+* by one period. In both, the input steps by 0.2 V at 10.5 us, its first
+* change 8.5 and 8.0 us after the two releases. The CMFB capacitors are as
 * drawn; startup_cmfb.sp runs the same cases at half and a quarter size.
 
 .param vheld=0 vcm=0.55 release=2u

@@ -5,8 +5,8 @@
 * inputs 50 mV below VCMO, and pd falls early in a period, before phi1.
 * Case held applies a 0.2 V differential input 50 mV above VCMO at 1.5 us,
 * during power-down, and pd falls just after phi1 ends. In both, the input
-* steps by 0.2 V at 10.5 us. It is run by hand with signoff sim; no row
-* uses it.
+* steps by 0.2 V at 10.5 us, 8.5 and 8.0 us after the two releases. It is
+* run by hand with signoff sim; no row uses it.
 
 .param vheld=0 vcm=0.55 release=2u
 VDD  vdd  0 {vdd}

@@ -106,7 +106,7 @@ The findings of the first review are listed below in the project's words.
      - Sign-off on two cores was estimated at 73 to 115 CPU-minutes, or 42 to 63 minutes with the build, against the specification's 60 minutes.
      - A budget of 80 CPU-minutes split by item, a maximum time step in every deck, a short Monte Carlo record and noise sources without nanosecond steps (section 8).
      - Stage times printed by CI, and a timed whole sign-off of the section.
-     - Covered in part. ``.ci/run`` prints the time of each stage, every deck sets a maximum time step (``tests/test_benches.py``), and a whole ``signoff run`` of the schematic-level section was timed on two cores (doc/response.rst, section 5). The noise and mc benches and the layouts, with their share of the budget, do not exist yet, so the timing must be taken again when they do.
+     - Covered in part. ``.ci/run`` prints the time of each stage, every deck sets a maximum time step (``tests/test_benches.py``), and a whole ``signoff run`` of the schematic-level section was timed on two cores (doc/response.rst, section 5). After the CMFB change the timed run on commit 373a4c1 took 46.9 minutes and 83.5 CPU-minutes, over the budget of 80, and a ``.ci/run`` on two cores took 57.3 minutes (doc/response.rst, section 5). The noise and mc benches and the layouts, with their share of the budget, do not exist yet, so the timing must be taken again when they do.
    * - R7
      - medium
      - With inputs at VCMO the start-up row sees only the common mode. With a signal present, the section's pole needs about 11.6 periods from a zero state, and the running phases resample the floating output during power-down.

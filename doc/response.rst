@@ -276,9 +276,10 @@ The plan budgets 80 CPU-minutes for the whole sign-off on two cores
 (architecture plan, section 8), of which 10 are for the response, thd,
 startup and pd benches at three corners and 25 for the planted faults. A
 whole ``signoff run signoff/allpass.toml -j 2`` was timed on two cores of
-this machine (``taskset -c 0,1``), under ``/usr/bin/time``, twice. The
-times of each check are those of the run's report, and the CPU time is
-that of the whole process tree.
+this machine (``taskset -c 0,1``), under ``/usr/bin/time``, twice, and a
+third time after the CMFB change of doc/ota.rst, section 1.4. The times
+of each check are those of the run's report, and the CPU time is that of
+the whole process tree.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +302,12 @@ that of the whole process tree.
      - 719
      - 33.7
      - 58.5
+   * - commit 373a4c1, CMFB change and the new startup bench
+     - 406
+     - 1810
+     - 1002
+     - 46.9
+     - 83.5
 
 drc, lvs and pex run side by side, so their times overlap. Each run
 shared the machine's other six cores with other work (a faults-only
@@ -350,6 +357,50 @@ faults do not exist yet. The budget of R6 is
 therefore not met, and it stands in the pending list as
 sercaplayout:ci:signoff_time with these figures. A 10 ns maximum step
 would save about a quarter of the simulation time (section 2.3).
+
+The third run, on commit 373a4c1 (the tree of commit c5d1d1f with
+documents changed), shared the machine with a ``.ci/run`` of the same
+commit held to two other cores (``taskset -c 2,3``), which took 57.3
+minutes in all, 45.1 of them in its sign-off stage. Its section benches
+took the times below, each the sum over the corners of the time from the
+writing of each run's deck to the last line of its log. Beside them are
+those of a ``signoff run --only spec -j 2`` of commit d212703, before the
+change, on two more cores (``taskset -c 4,5``) during the last part of
+the third run and after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - commit d212703 (s)
+     - commit 373a4c1 (s)
+   * - response
+     - 696
+     - 826
+   * - thd
+     - 1480
+     - 1717
+   * - startup
+     - 345
+     - 399
+   * - pd, 27 C and 85 C
+     - 124
+     - 153
+   * - cmfb, ota_gain, ota_step
+     - 161
+     - 199
+
+Every bench took 16 to 24 % longer in the third run, the pd and OTA
+benches too, whose circuits and decks the change leaves as they were.
+The difference is therefore taken as the load on the machine rather than
+the change. The
+startup bench alone, run per corner with the old and new bench side by
+side, costs 10 to 12 % less after the change (doc/ota.rst, section 4).
+The third run took 83.5 CPU-minutes, over the plan's total of 80, and
+the faults took 1002 s on two cores against their 25 CPU-minutes.
+The two earlier runs were made in an earlier session and are not
+compared here bench by bench. The budget of R6 is not met, and it stands
+in the pending list with these figures.
 
 6. Not covered
 ==============
