@@ -105,6 +105,9 @@ tables:
 	$(MAKE) floorplan TABLES=1
 	$(PY) -m sercaplayout.cli placement $(DESIGN) main cmfb --out doc/generated/array_placement.rst
 	$(PY) -m sercaplayout.insets --table doc/generated/cmim_insets.rst
+	$(PY) -m sercaplayout.cli gradients $(DESIGN) main cmfb unit6 unit16 inset_least inset_greatest \
+	    --out doc/generated/array_gradients.rst
+	$(PY) -m sercaplayout.cellsizes $(DESIGN) --build $(BUILD) --table doc/generated/cell_sizes.rst
 
 signoff: cells schematics | pytest
 	@start=$$(date +%s); status=0; $(SIGNOFF) run signoff/allpass.toml || status=$$?; \

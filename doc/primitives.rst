@@ -320,6 +320,40 @@ written by ``make tables``.
 
 .. include:: generated/array_placement.rst
 
+The placement is judged by the ratio error that a gradient of the unit
+capacitance across the array leaves between two members (a group on one
+side). The unit at x, y from the array centre is taken as 1 + Gx or
+1 + Gy under a linear gradient G of 1 % per mm, and as
+1 + Q (x\ :sup:`2` + y\ :sup:`2`) under a bowl Q of 1 % per mm\ :sup:`2`.
+Each member's mean change is taken over its units, and the figure is the
+ratio of the greatest member to the least, less one. It scales with G and
+Q, so it can be read for any other gradient of these shapes. Common
+centroid cancels the linear error of every group of even count. The odd
+units of a group leave its two sides 1/9 of a pitch apart in x and in y
+for 9 units, which gives 1e-5 x 14 um / 9 = 15.556 ppm in the main
+array, as the table shows. The last cost term, which keeps the members'
+mean squared distances from the centre close together, is the term that
+acts on the bowl error.
+
+The table below is written by ``make tables``
+(``python -m sercaplayout.cli gradients``) for every array of the default
+design, and the test suite writes it again and compares it with the
+committed file.
+
+.. include:: generated/array_gradients.rst
+
+The CMFB array is searched whole, and every member has the same mean
+squared distance, so its bowl error is zero. With the last term left out
+of the cost it would be 4.80 ppm, and with the term's mean added rather
+than subtracted 3.84 ppm. The main array is placed by pair exchanges, and
+these reach 15.24 ppm. Both changed costs, run on a copy of the library,
+give another main placement (13.25 and 21.78 ppm), because the exchanges
+stop at the first arrangement that no single exchange improves. Twelve
+further climbs from shuffled orders with a fixed seed find a main
+placement of lower cost, with a bowl error of 9.58 ppm, whose coupling
+terms are also smaller, so the exchanges from four starts do not find the
+least cost of the main array. This is a listed miss in signoff/pending.
+
 4.3 Layout
 ----------
 
@@ -740,6 +774,15 @@ Each test cell below is signed off by ``signoff run signoff/allpass.toml``
 (the kit's KLayout DRC, and LVS by Magic and netgen), checked again by
 the kit's KLayout LVS deck (``make klvs``) and by the library's own
 layout rules (``make rules``, doc/rules.rst).
+
+The bounding box of every test cell is held against the table below,
+which ``make tables`` writes (``python -m sercaplayout.cellsizes``) from
+the built GDS files. The test suite compares every built cell with it, so
+a change of size in any primitive fails the tests until the table is
+written again and committed. The switch's width and height feed the
+section's strip in the floorplan (doc/floorplan.rst).
+
+.. include:: generated/cell_sizes.rst
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import random
 import re
 import shutil
 from collections import Counter
@@ -17,8 +18,8 @@ from conftest import BUILD, CASES, DESIGN, ROOT, assert_refused, built, drawn, f
 import gdstk
 from sercaplayout import cells, design as designmod, insets, leaves as leafmod
 from sercaplayout.layout import LeafLibrary
-from sercaplayout.primitives.capacitor_array import ArrayError, capacitor_array, check, line_slots, placement, \
-    plate_box, unit_slots
+from sercaplayout.primitives.capacitor_array import ArrayError, capacitor_array, check, gradient_deviation, \
+    gradient_error, line_slots, placement, plate_box, unit_slots
 
 DESIGNS   = CASES / "designs"
 AREA_CAP  = 1.5    # fF/um2, cap_cmim
@@ -30,6 +31,8 @@ MAIN        = cells.array_params(DESIGN_DATA, "main")
 CMFB        = cells.array_params(DESIGN_DATA, "cmfb")
 LIBRARY     = LeafLibrary(BUILD / "leaves")
 INSETS      = ROOT / "doc" / "generated" / "cmim_insets.rst"
+GENERATED   = ROOT / "doc" / "generated"
+ARRAYS      = ["main", "cmfb", "unit6", "unit16", "inset_least", "inset_greatest"]
 
 
 def lines_of(params):
@@ -209,6 +212,134 @@ def test_rows_within_top_plate_lines(params):
 @pytest.mark.parametrize("params", PLACED)
 def test_placement_repeats(params):
     assert placed(params) == placed(params)
+
+
+# ----------------------------------------------------------------------
+# Ratio error under gradients
+# ----------------------------------------------------------------------
+
+# 2 by 4 sites of 10 um pitch; x from the centre is -15, -5, 5, 15 um by
+# column and y is -5, 5 um by row. Mean x2 + y2 by hand: a 250, b 50, c and
+# d 150 um2; mean x: c -5, d +5 um, a and b 0; mean y 0 for all.
+HAND_SITES = {(0, 0): "a", (1, 3): "a", (0, 1): "b", (1, 2): "b",
+              (0, 2): "c", (1, 0): "c", (0, 3): "d", (1, 1): "d"}
+HAND_BOWL  = 2.0e-6 / (1 + 0.5e-6)       # a 2.5 ppm over b 0.5 ppm
+HAND_X     = 1.0e-4 / (1 - 0.5e-4)       # d +50 ppm over c -50 ppm
+
+
+def test_gradient_by_hand():
+    assert gradient_deviation(HAND_SITES, 2, 4, 10.0, "bowl") == pytest.approx(
+        {"a": 2.5e-6, "b": 0.5e-6, "c": 1.5e-6, "d": 1.5e-6}, rel=1e-12)
+    assert gradient_deviation(HAND_SITES, 2, 4, 10.0, "x") == pytest.approx(
+        {"a": 0.0, "b": 0.0, "c": -5e-5, "d": 5e-5}, abs=1e-18)
+    bowl = gradient_error(HAND_SITES, 2, 4, 10.0, "bowl")
+    assert bowl[1:] == ("a", "b") and bowl[0] == pytest.approx(HAND_BOWL, rel=1e-9)
+    x = gradient_error(HAND_SITES, 2, 4, 10.0, "x")
+    assert x[1:] == ("d", "c") and x[0] == pytest.approx(HAND_X, rel=1e-9)
+    assert gradient_error(HAND_SITES, 2, 4, 10.0, "y") == (0.0, "d", "a")
+
+
+def test_gradient_scales_with_pitch():
+    assert gradient_error(HAND_SITES, 2, 4, 20.0, "x")[0] == pytest.approx(2.0e-4 / (1 - 1e-4), rel=1e-9)
+    assert gradient_error(HAND_SITES, 2, 4, 20.0, "bowl")[0] == pytest.approx(8.0e-6 / (1 + 2e-6), rel=1e-9)
+
+
+def test_gradient_along_rows_is_y():
+    # the column of each site becomes its row, so y of the turned sites is x of the hand sites
+    turned = {(c, 1 - r): member for (r, c), member in HAND_SITES.items()}
+    error, high, low = gradient_error(turned, 4, 2, 10.0, "y")
+    assert (high, low) == ("d", "c") and error == pytest.approx(HAND_X, rel=1e-9)
+    assert gradient_error(turned, 4, 2, 10.0, "x") == (0.0, "d", "a")
+
+
+@pytest.mark.parametrize("swap", [("a", "b"), ("c", "d")], ids=["bowl pair swapped", "linear pair swapped"])
+def test_gradient_pair_in_both_orders(swap):
+    renamed = {site: {swap[0]: swap[1], swap[1]: swap[0]}.get(member, member) for site, member in HAND_SITES.items()}
+    for shape, (hand, high, low) in {"bowl": (HAND_BOWL, "a", "b"), "x": (HAND_X, "d", "c")}.items():
+        name = {swap[0]: swap[1], swap[1]: swap[0]}
+        for sites in (renamed, dict(reversed(list(renamed.items())))):
+            error, got_high, got_low = gradient_error(sites, 2, 4, 10.0, shape)
+            assert error == pytest.approx(hand, rel=1e-9)
+            assert (got_high, got_low) == (name.get(high, high), name.get(low, low))
+
+
+def test_gradient_ignores_dummies():
+    sites = {(r + 1, c + 1): member for (r, c), member in HAND_SITES.items()}
+    sites.update({(r, c): "dummy" for r in range(4) for c in range(6) if (r, c) not in sites})
+    for shape, hand in (("bowl", HAND_BOWL), ("x", HAND_X)):
+        assert gradient_error(sites, 4, 6, 10.0, shape)[0] == pytest.approx(hand, rel=1e-9)
+
+
+GRADIENT_REFUSED = [
+    ("shape",         (HAND_SITES, 2, 4, 10.0, "saddle"),             "not one of x, y, bowl"),
+    ("zero rows",     (HAND_SITES, 0, 4, 10.0, "x"),                  "positive whole numbers"),
+    ("boolean rows",  (HAND_SITES, True, 4, 10.0, "x"),               "positive whole numbers"),
+    ("zero pitch",    (HAND_SITES, 2, 4, 0.0, "x"),                   "positive number of um"),
+    ("negative pitch", (HAND_SITES, 2, 4, -10.0, "x"),                "positive number of um"),
+    ("nan pitch",     (HAND_SITES, 2, 4, float("nan"), "x"),          "positive number of um"),
+    ("boolean pitch", (HAND_SITES, 2, 4, True, "x"),                  "positive number of um"),
+    ("text pitch",    (HAND_SITES, 2, 4, "10", "x"),                  "positive number of um"),
+    ("site past rows", ({**HAND_SITES, (2, 0): "a"}, 2, 4, 10.0, "x"), "outside the 2 by 4"),
+    ("negative site", ({**HAND_SITES, (0, -1): "a"}, 2, 4, 10.0, "x"), "outside the 2 by 4"),
+    ("site garbled",  ({**HAND_SITES, "0,0": "a"}, 2, 4, 10.0, "x"),   "outside the 2 by 4"),
+    ("no member",     ({**HAND_SITES, (0, 0): ""}, 2, 4, 10.0, "x"),   "no member name"),
+    ("one member",    ({(0, 0): "a", (1, 1): "a", (0, 1): "dummy"}, 2, 2, 10.0, "x"), "the sites hold 1"),
+    ("no sites",      ({}, 2, 4, 10.0, "bowl"),                        "the sites hold 0"),
+]
+
+
+@pytest.mark.parametrize("args, words", [c[1:] for c in GRADIENT_REFUSED], ids=[c[0] for c in GRADIENT_REFUSED])
+def test_gradient_refused(args, words):
+    with pytest.raises(ArrayError, match=words):
+        gradient_error(*args)
+
+
+@pytest.mark.parametrize("shape", ["x", "y", "bowl"])
+def test_cmfb_array_free_of_gradient_error(shape):
+    # the whole search sets every member's mean squared distance equal
+    error, _, _ = gradient_error(placed(CMFB), CMFB.rows, CMFB.columns, CMFB.pitch, shape)
+    assert abs(error) < 1e-15
+
+
+def test_main_array_linear_error_by_hand():
+    # the odd units of cn and ch leave their sides 1/9 of a pitch apart in x and y
+    for shape in ("x", "y"):
+        error, _, _ = gradient_error(placed(MAIN), MAIN.rows, MAIN.columns, MAIN.pitch, shape)
+        assert error == pytest.approx(1e-5 * MAIN.pitch / 9, rel=1e-4)
+
+
+CLIMB_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the pair exchanges from four starts leave the "
+                                "main array at a cost that seeded restarts from shuffled orders go below")
+
+
+@CLIMB_MISS
+def test_main_placement_reaches_the_least_cost_of_restarts():
+    from sercaplayout.primitives import capacitor_array as array_mod
+    limit = lines_of(MAIN)
+    found = array_mod._cost(placed(MAIN), MAIN.rows, MAIN.columns, limit, MAIN)
+    shuffle = random.Random(20261221)
+    starts = list(array_mod._starts(MAIN))
+    least = found
+    for i in range(12):
+        slots, items = starts[i % len(starts)]
+        items = list(items)
+        shuffle.shuffle(items)
+        least = min(least, array_mod._climb(slots, items, MAIN.rows, MAIN.columns, limit, MAIN))
+    assert found <= least + 1e-9, f"placement cost {found:.3f}, restarts reach {least:.3f}"
+
+
+def test_generated_array_tables_repeat(tmp_path):
+    runs = finish({
+        "placement": start_module("sercaplayout.cli", "placement", DESIGN.relative_to(ROOT), "main", "cmfb",
+                                  "--build", BUILD, "--out", tmp_path / "array_placement.rst"),
+        "gradients": start_module("sercaplayout.cli", "gradients", DESIGN.relative_to(ROOT), *ARRAYS,
+                                  "--build", BUILD, "--out", tmp_path / "array_gradients.rst"),
+    })
+    for name, result in runs.items():
+        assert result.returncode == 0, result.stderr
+        committed = (GENERATED / f"array_{name}.rst").read_text()
+        assert (tmp_path / f"array_{name}.rst").read_text() == committed, \
+            f"doc/generated/array_{name}.rst differs from the placement; rerun make tables and commit it"
 
 
 # ----------------------------------------------------------------------

@@ -22,6 +22,11 @@ BALANCE_WEIGHT  = 1e4
 
 EXHAUSTIVE_LIMIT = 20000   # distinct orders below which every order is tried
 
+# gradients of the unit capacitance for the ratio-error figure
+LINEAR_GRADIENT = 1e-5     # per um (1 % per mm), along x or y
+BOWL_GRADIENT   = 1e-8     # per um2 (1 % per mm2), radial from the array centre
+GRADIENT_SHAPES = ("x", "y", "bowl")
+
 # ----------------------------------------------------------------------
 # Geometry (um)
 # ----------------------------------------------------------------------
@@ -417,6 +422,58 @@ def _column_members(sites):
 def centroids(sites, rows, columns):
     """Centroid offset of every member from the array centre, in site pitches."""
     return {member: (m[1] / m[0], m[2] / m[0]) for member, m in _moments(sites, rows, columns).items()}
+
+
+def gradient_deviation(sites, rows, columns, pitch, shape):
+    """Mean relative change of each member's unit capacitance under one gradient shape.
+
+    The unit at site (r, c) lies x = (c - (columns - 1) / 2) * pitch and
+    y = (r - (rows - 1) / 2) * pitch from the array centre, in um. Shape x
+    and shape y change it by LINEAR_GRADIENT * x or * y, shape bowl by
+    BOWL_GRADIENT * (x**2 + y**2).
+    """
+    if shape not in GRADIENT_SHAPES:
+        raise ArrayError(f"gradient shape {shape!r} is not one of {', '.join(GRADIENT_SHAPES)}")
+    if not (_whole(rows) and _whole(columns) and rows > 0 and columns > 0):
+        raise ArrayError(f"rows and columns must be positive whole numbers, got {rows!r} and {columns!r}")
+    if isinstance(pitch, bool) or not (isinstance(pitch, (int, float)) and math.isfinite(pitch) and pitch > 0):
+        raise ArrayError(f"site pitch must be a positive number of um, got {pitch!r}")
+    totals = {}
+    for site, member in sites.items():
+        if not (isinstance(site, tuple) and len(site) == 2 and all(_whole(v) for v in site)
+                and 0 <= site[0] < rows and 0 <= site[1] < columns):
+            raise ArrayError(f"site {site!r} lies outside the {rows} by {columns} sites")
+        if not isinstance(member, str) or not member:
+            raise ArrayError(f"site {site!r} holds no member name, got {member!r}")
+        if member == DUMMY:
+            continue
+        y = (site[0] - (rows - 1) / 2) * pitch
+        x = (site[1] - (columns - 1) / 2) * pitch
+        change = {"x": LINEAR_GRADIENT * x, "y": LINEAR_GRADIENT * y,
+                  "bowl": BOWL_GRADIENT * (x * x + y * y)}[shape]
+        total = totals.setdefault(member, [0, 0.0])
+        total[0] += 1
+        total[1] += change
+    if len(totals) < 2:
+        raise ArrayError(f"a ratio needs two members, the sites hold {len(totals)}")
+    return {member: change / count for member, (count, change) in totals.items()}
+
+
+def gradient_error(sites, rows, columns, pitch, shape):
+    """Worst ratio error between two members under one gradient shape: (error, high, low).
+
+    The error is (1 + d_high) / (1 + d_low) - 1, where d_high is the
+    greatest and d_low the least deviation (gradient_deviation). Equal
+    deviations are broken by the member's name, so the pair does not
+    depend on the order of the sites.
+    """
+    deviation = gradient_deviation(sites, rows, columns, pitch, shape)
+
+    # Round before ranking, so that members whose deviations differ only by
+    # rounding in the sum count as equal and fall to the name order.
+    ranked = sorted(deviation, key=lambda member: (round(deviation[member], 15), member))
+    low, high = ranked[0], ranked[-1]
+    return (1 + deviation[high]) / (1 + deviation[low]) - 1, high, low
 
 
 # ----------------------------------------------------------------------
