@@ -343,16 +343,24 @@ committed file.
 .. include:: generated/array_gradients.rst
 
 The CMFB array is searched whole, and every member has the same mean
-squared distance, so its bowl error is zero. With the last term left out
-of the cost it would be 4.80 ppm, and with the term's mean added rather
-than subtracted 3.84 ppm. The main array is placed by pair exchanges, and
-these reach 15.24 ppm. Both changed costs, run on a copy of the library,
-give another main placement (13.25 and 21.78 ppm), because the exchanges
-stop at the first arrangement that no single exchange improves. Twelve
-further climbs from shuffled orders with a fixed seed find a main
-placement of lower cost, with a bowl error of 9.58 ppm, whose coupling
-terms are also smaller, so the exchanges from four starts do not find the
-least cost of the main array. This is a listed miss in signoff/pending.
+squared distance, so its bowl error is zero. The same table was written
+by copies of the library whose cost differs in the last term only
+(commit 46223e1). With the term left out, the CMFB array's bowl error is
+4.80 ppm, and with the members' mean added rather than subtracted it is
+3.84 ppm. The main array is placed by pair exchanges, which reach
+15.24 ppm. The two changed costs give other main placements, of 13.25 and
+21.78 ppm, because the exchanges stop at the first arrangement that no
+single exchange improves. Twelve further climbs from shuffled orders
+(seed 20261221, as a test of tests/test_capacitor_array.py runs them) find
+a main placement of lower cost, with a bowl error of 9.58 ppm and smaller
+coupling terms. The exchanges from four starts therefore do not find the
+least cost of the main array, which is a listed miss in signoff/pending.
+A lower cost does not always give a lower bowl error, because the coupling
+term outweighs the last term, and the last term sums the squared
+differences from the mean spread rather than taking the worst pair. One
+run of 32 climbs from shuffled orders with seed 1 (a script that was not
+kept) reached a cost of 24774.0, also below that of the placement, with a
+bowl error of 18.29 ppm.
 
 4.3 Layout
 ----------
@@ -779,8 +787,10 @@ The bounding box of every test cell is held against the table below,
 which ``make tables`` writes (``python -m sercaplayout.cellsizes``) from
 the built GDS files. The test suite compares every built cell with it, so
 a change of size in any primitive fails the tests until the table is
-written again and committed. The switch's width and height feed the
-section's strip in the floorplan (doc/floorplan.rst).
+written again and committed. The floorplan takes the strip that will
+hold the switches as a fixed width from the design file (doc/floorplan.rst),
+so it does not follow a change in the switch's size, and this table is
+where such a change is seen.
 
 .. include:: generated/cell_sizes.rst
 

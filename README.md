@@ -35,8 +35,11 @@ gate test cell, the current split of every differential pair and the
 ratio of every cascode mirror at tt, ff and ss, on the schematic and on
 the extracted netlist. `make tables` rewrites the generated tables in
 `doc/generated/` from such a run, with the floorplan table, the
-placement of every capacitor array and the plate inset of the kit's
-cmim from 5 to 30 um.
+placement of the main and CMFB arrays, the ratio error of every capacitor
+array under a linear gradient and a bowl, the plate inset of the kit's
+cmim from 5 to 30 um and the bounding box of every test cell. The test
+suite writes the placement, gradient and bounding-box tables again and
+fails where they differ from the committed files.
 
 `make schematics` (part of `make`) substitutes the sizes of the design's
 `[ota.*]` tables, both arrays' unit sides, the section's groups and the
