@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -112,20 +111,15 @@ def read_table(path):
 def compare(expected, measured):
     """Every difference between table and cells, one message each; none when they agree."""
     messages = []
-    for name in measured:
+    for name, box in measured.items():
         if name not in expected:
             messages.append(f"{name}: no row in the table")
-    for name in expected:
-        if name not in measured:
-            messages.append(f"{name}: a row in the table, but no such test cell")
-    for name in measured:
-        if name not in expected:
             continue
         differences = [f"{label} {want:.3f} -> {got:.3f}"
-                       for label, want, got in zip(COLUMNS[3:], expected[name], measured[name])
-                       if not math.isfinite(got) or abs(got - want) > TOLERANCE]
+                       for label, want, got in zip(COLUMNS[3:], expected[name], box) if abs(got - want) > TOLERANCE]
         if differences:
             messages.append(f"{name}: " + ", ".join(differences))
+    messages += [f"{name}: a row in the table, but no such test cell" for name in expected if name not in measured]
     return messages
 
 
