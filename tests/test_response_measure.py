@@ -10,14 +10,16 @@ import pytest
 from conftest import CASES, DESIGN, assert_refused, finish, start_module
 from scipy import signal
 
-from sercaplayout.measure import response, thd
+from sercaplayout.measure import ngspice, response, thd
 from sercaplayout.measure.spiceout import MeasureError
 
 INPUTS   = CASES / "response_measure"
 FILTERS  = CASES / "coefficients"
 FOURIER  = INPUTS / "fourier_table.txt"
 GARBLED  = INPUTS / "response_garbled.txt"
+TONE_SP  = INPUTS / "thd_tone.sp"
 RESPONSE = "sercaplayout.measure.response"
+THD      = "sercaplayout.measure.thd"
 
 K          = 9 / 14
 K_SCIPY    = response.k_scipy(DESIGN)
@@ -44,6 +46,11 @@ def section(zero, pole=None, gain=1.0, bins=response.BINS, delay=0):
     x = sum(TONE * np.cos(2 * np.pi * b * n / RECORD + np.pi * i * i / len(bins)) for i, b in enumerate(bins))
     y = signal.lfilter([-gain * zero, gain], [1.0, -(zero if pole is None else pole)], x)
     return x[SETTLE:SETTLE + RECORD], y[SETTLE - delay:SETTLE - delay + RECORD]
+
+
+def periodic(x, k):
+    """y[n] of the all-pass k in periodic steady state with x[n], taken through the DFT; any real k."""
+    return np.fft.ifft(np.fft.fft(x) * response.ideal(k, np.arange(RECORD), RECORD)).real
 
 
 def turned(y, b, gain_db=0.0, phase_deg=0.0):
@@ -94,6 +101,19 @@ def test_known_coefficient_fitted(k):
     h = response.transfer(*section(k), response.BINS, RECORD)
     assert response.fit_k(h, response.BINS, RECORD) == pytest.approx(k, abs=1e-6)
     assert response.fit_pole_zero(h, response.BINS, RECORD) == pytest.approx((k, k, 1))
+
+
+@pytest.mark.parametrize("k", [1 - 2e-6, 0.9985, 0.0015, 2e-6])
+def test_coefficient_near_the_ends_fitted(k):
+    h = response.ideal(k, response.BINS, RECORD)
+    assert response.fit_k(h, response.BINS, RECORD) == pytest.approx(k, abs=1e-8)
+
+
+@pytest.mark.parametrize("k", [1 - 0.5e-6, 1.0, 1.2, 1.5, 0.5e-6, 0.0, -0.3])
+def test_coefficient_outside_the_stable_range_refused(k):
+    h = response.ideal(k, response.BINS, RECORD)
+    with pytest.raises(MeasureError, match="the phase fits no k inside 0 to 1"):
+        response.fit_k(h, response.BINS, RECORD)
 
 
 def test_pole_and_zero_fitted_apart():
@@ -271,6 +291,17 @@ def test_response_printed_and_refused(tmp_path):
     assert results["missing"].returncode == results["garbled"].returncode == 1
 
 
+def test_response_outside_the_stable_range_refused(tmp_path):
+    x = section(K)[0]
+    stable = periodic(x, K)
+    assert np.allclose(stable, section(K)[1], atol=1e-12)
+    runs = {k: start_module(RESPONSE, "--record", write_wrdata(tmp_path / f"response_{k}.txt", x, periodic(x, k)),
+                            "--design", DESIGN)
+            for k in (1.2, -0.3)}
+    for result in finish(runs).values():
+        assert_refused(result, "error: response:", "the phase fits no k inside 0 to 1")
+
+
 @pytest.mark.parametrize("design, k", [(DESIGN, 0.642187), (FILTERS / "filter_50db.toml", 0.741259)])
 def test_k_scipy_from_the_design_filter(design, k):
     # k as printed by python -m sercaplayout.coefficients on the same design file
@@ -310,6 +341,55 @@ def test_thd_of_known_harmonics():
 def test_folded_harmonic_counted():
     assert thd.harmonic_bins(15, 256) == {2: 30, 3: 45, 4: 60, 5: 75, 6: 90, 7: 105, 8: 120, 9: 121, 10: 106}
     assert thd.thd_db(thd_record({9: -50})) == pytest.approx(-50, abs=0.01)
+
+
+def listed_levels(lines):
+    """{harmonic: (bin, level in dB)} of the THD post script's listing."""
+    found = re.findall(r"^  h(\d+)\s+bin\s+(\d+)\s+(\S+)$", "\n".join(lines), re.M)
+    return {int(h): (int(b), float(level)) for h, b, level in found}
+
+
+@pytest.mark.parametrize("levels", [{2: -70, 3: -60, 9: -50}, {2: -60, 3: -70, 9: -50}])
+def test_harmonic_levels_listed(levels):
+    _, lines = thd.measure(thd_record(levels), FOURIER_TEXT)
+    listed = listed_levels(lines)
+    assert list(listed) == list(thd.HARMONICS)
+    bins = thd.harmonic_bins(thd.BIN, thd.RECORD)
+    for h, (b, level) in listed.items():
+        assert b == bins[h]
+        assert level == pytest.approx(levels[h], abs=0.01) if h in levels else level < -250
+
+
+@pytest.mark.parametrize("amplitude, offset", [(0.3, 0.0), (0.05, 0.6)])
+def test_tone_amplitude_of_a_known_tone(amplitude, offset):
+    figures, _ = thd.measure(offset + amplitude / TONE_THD * thd_record({2: -70}), FOURIER_TEXT)
+    assert figures["tone_vpk"] == pytest.approx(amplitude, rel=1e-9)
+
+
+def test_thd_against_fourier_of_a_known_tone(tmp_path):
+    """0.25 V peak with a second harmonic 60 dB and a third 80 dB below it, from ideal sources."""
+    run = tmp_path / "run"
+    ngspice.run(TONE_SP, run, {}, ())
+    result = finish({"thd": start_module(THD, "--record", run / "thd.txt", "--log", run / "ngspice.out")})["thd"]
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    magnitudes = thd.read_fourier((run / "ngspice.out").read_text(), "yd")
+    assert figures["tone_vpk"] == pytest.approx(0.25, rel=1e-4)
+    assert figures["tone_vpk"] == pytest.approx(magnitudes[15], rel=1e-3)
+
+    listed = listed_levels(result.stdout.splitlines())
+    assert (listed[2][1], listed[3][1]) == pytest.approx((-60, -80), abs=0.01)
+    assert max(level for h, (_, level) in listed.items() if h > 3) < -150
+    expected = 10 * math.log10(1e-6 + 1e-8)
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["thd_fourier_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_record_without_harmonic_power_refused():
+    """A tone at a quarter of the rate, sampled exactly, leaves the bin of its second harmonic at zero."""
+    y = TONE_THD * np.tile([1.0, 0.0, -1.0, 0.0], thd.RECORD // 4)
+    with pytest.raises(MeasureError, match="no harmonic power at all"):
+        thd.thd_db(y, tone_bin=thd.RECORD // 4, harmonics=(2,))
 
 
 def test_thd_refusals():

@@ -18,6 +18,7 @@ VECTORS     = ("xd", "yd")
 BINS        = tuple(range(5, 46, 4))
 TONE_SHARE  = 0.25      # least input amplitude of a tone, of the mean of all tones
 K_GRID      = 0.001     # step of the coarse search of the phase fit
+K_EDGE      = 1e-6      # least distance of a fitted k from 0 and from 1
 FLAT        = 1e-4      # largest change of a held signal over the read's interval, V
 
 
@@ -137,7 +138,12 @@ def worst(values, bins):
 # ----------------------------------------------------------------------
 
 def fit_k(h, bins, record, grid=K_GRID):
-    """The single all-pass k whose phase fits the measured phase best, in least squares."""
+    """The single all-pass k in 0 < k < 1 whose phase fits the measured phase best, in least squares.
+
+    A k of 1 or more puts the pole on or outside the unit circle, and a k
+    of 0 or less is no section of this sign, so a best fit at either end of
+    the range is refused rather than reported.
+    """
     def cost(k):
         return float(np.sum(phase_error_deg(h, k, bins, record) ** 2))
 
@@ -147,6 +153,9 @@ def fit_k(h, bins, record, grid=K_GRID):
                                      method="bounded", options={"xatol": 1e-10})
     if not found.success:
         raise MeasureError(f"the phase fit of k did not converge: {found.message}")
+    if not K_EDGE < found.x < 1.0 - K_EDGE:
+        raise MeasureError(f"the phase fits no k inside 0 to 1: the best, {found.x:.9f}, lies at an end of "
+                           "the range")
     return float(found.x)
 
 
