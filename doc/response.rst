@@ -40,7 +40,8 @@ period, so x[n] and y[n] are paired with no fractional delay.
 The post script takes H = DFT(y)/DFT(x) at the 11 bins and prints the
 figures below. It refuses a record of the wrong length, a file that does
 not span every read, an input that moves by more than 0.1 mV across a
-read, and a tone missing from x[n].
+read, a tone missing from x[n], and a phase that no k inside 0 to 1
+fits (the best k lies within 1e-6 of either end).
 
 .. list-table::
    :header-rows: 1
@@ -48,15 +49,16 @@ read, and a tone missing from x[n].
    * - figure
      - definition
    * - gain_dev_db
-     - largest |20 log10 |H|| over the tones
+     - largest \|20 log10 \|H\|\| over the tones
    * - phase_dev_deg
-     - largest |phase of H less phase of the ideal of 9/14| over the tones
+     - largest \|phase of H less phase of the ideal of 9/14\| over the tones
    * - k_fit
      - the single all-pass k whose phase fits the measured phase best in
-       least squares (a search in steps of 0.001, refined by a bounded
-       scalar minimisation)
+       least squares (a search in steps of 0.001 from 0.001 to 0.999,
+       refined by a bounded scalar minimisation that stays inside 0 to 1,
+       because a k of 1 or more is no stable section)
    * - coefficient_error
-     - |k_fit - k scipy| / |9/14 - k scipy|
+     - \|k_fit - k scipy\| / \|9/14 - k scipy\|
    * - pole, zero, fit_gain
      - p, q and g of H = g (z^-1 - q) / (1 - p z^-1), fitted apart by
        linear least squares on H (1 - p z^-1) = g z^-1 - g q
@@ -79,6 +81,12 @@ that it folds to. As a second source in every run, ngspice's linearize
 takes the same 256 samples on a 1 us grid from 30.98 us, and its fourier,
 with the record's frequency (fs/256) as fundamental, gives the tone as
 line 15 and harmonic h as line 15 h (thd_fourier_db).
+
+Beside the two figures, the post script lists each harmonic with the bin
+it folds to and its level in dB below the tone, and prints the tone's
+amplitude (tone_vpk, 2 \|Y(15)\| / 256), which shows that the row ran at
+0.6 Vpp differential output. It refuses a record whose harmonic bins hold
+no power at all, since the logarithm has no value there.
 
 A first version of the bench ran fourier on the continuous output
 instead. It gave -66.8 dB at tt against -84.2 dB from y[n], because the
@@ -239,7 +247,7 @@ simulation, as listed below.
      - the ideal H of 9/14 at bin 25 (z^-1 = -j) by hand, against
        ``response.ideal``
      - ``tests/test_response_measure.py::test_ideal_at_quarter_rate_by_hand``;
-       |H| = 1 and phase -90 - 2 atan k = -155.47 deg
+       \|H\| = 1 and phase -90 - 2 atan k = -155.47 deg
    * - gain and phase
      - the tone of bin 25 alone (``benches/response_tone.sp``, same
        stimulus otherwise), run by ``signoff sim signoff/allpass.toml
@@ -263,6 +271,20 @@ simulation, as listed below.
    * - thd_db
      - ngspice's fourier of the same samples in every run
      - within 0.07 dB of thd_db at every corner (section 3)
+   * - harmonic levels and tone_vpk
+     - synthetic y[n] with known levels, and tones of 0.3 and 0.05 V peak
+       (the second on a 0.6 V offset)
+     - ``test_harmonic_levels_listed`` and
+       ``test_tone_amplitude_of_a_known_tone``
+   * - harmonic levels, tone_vpk and thd_db
+     - ideal sources of 0.25 V peak at bin 15 with a second harmonic
+       60 dB and a third 80 dB below it (``tests/cases/response_measure/thd_tone.sp``),
+       recorded and analysed by ngspice as in the thd bench
+     - ``test_thd_against_fourier_of_a_known_tone``. Its deck, run by
+       ngspice with the post script on commit 41d0168, gave tone_vpk
+       0.25 against fourier line 15 of 0.25, levels -60.00 and -80.00 dB,
+       and thd_db -59.9568 against thd_fourier_db -59.9569 (hand value
+       -59.9568)
 
 The capratio bench's k_effective of the extracted arrays is the other
 second source of the coefficient that the architecture plan names. It
