@@ -438,25 +438,20 @@ def gradient_deviation(sites, rows, columns, pitch, shape):
         raise ArrayError(f"rows and columns must be positive whole numbers, got {rows!r} and {columns!r}")
     if isinstance(pitch, bool) or not (isinstance(pitch, (int, float)) and math.isfinite(pitch) and pitch > 0):
         raise ArrayError(f"site pitch must be a positive number of um, got {pitch!r}")
-    totals = {}
     for site, member in sites.items():
         if not (isinstance(site, tuple) and len(site) == 2 and all(_whole(v) for v in site)
                 and 0 <= site[0] < rows and 0 <= site[1] < columns):
             raise ArrayError(f"site {site!r} lies outside the {rows} by {columns} sites")
         if not isinstance(member, str) or not member:
             raise ArrayError(f"site {site!r} holds no member name, got {member!r}")
-        if member == DUMMY:
-            continue
-        y = (site[0] - (rows - 1) / 2) * pitch
-        x = (site[1] - (columns - 1) / 2) * pitch
-        change = {"x": LINEAR_GRADIENT * x, "y": LINEAR_GRADIENT * y,
-                  "bowl": BOWL_GRADIENT * (x * x + y * y)}[shape]
-        total = totals.setdefault(member, [0, 0.0])
-        total[0] += 1
-        total[1] += change
-    if len(totals) < 2:
-        raise ArrayError(f"a ratio needs two members, the sites hold {len(totals)}")
-    return {member: change / count for member, (count, change) in totals.items()}
+    moments = _moments(sites, rows, columns)
+    if len(moments) < 2:
+        raise ArrayError(f"a ratio needs two members, the sites hold {len(moments)}")
+
+    # moments in site units: count, sum of dy, sum of dx, sum of dy2 + dx2
+    index, scale = {"x": (2, LINEAR_GRADIENT * pitch), "y": (1, LINEAR_GRADIENT * pitch),
+                    "bowl": (3, BOWL_GRADIENT * pitch * pitch)}[shape]
+    return {member: scale * m[index] / m[0] for member, m in moments.items()}
 
 
 def gradient_error(sites, rows, columns, pitch, shape):
