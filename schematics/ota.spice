@@ -7,19 +7,45 @@
 * ----------------------------------------------------------------------
 * Latch cleared by pd: transparent while clk is high
 * ----------------------------------------------------------------------
+* The output q is a gate of its own, outside the storage loop, so that the
+* next latch's input gate can never pull on this latch's state. The
+* keeper is clocked off while the input gate conducts, and it is long, so
+* that it loses by a wide margin during the skew of clk and clk_b.
 .subckt ota_latch d q clk clk_b pd VDD VSS
-XMin_n  d   clk   a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMin_p  d   clk_b a   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
-XMinv_n ab  a     VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMinv_p ab  a     VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
-* q = nor(ab, pd)
-XMnor_a q   ab    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMnor_b q   pd    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMnor_c nq  pd    VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
-XMnor_d q   ab    nq  VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
-XMfb_n  q   clk_b a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMfb_p  q   clk   a   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+* input gate
+XMgn d   clk   a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMgp d   clk_b a   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+
+* storage node to its inverse
+XMvn ab  a     VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMvp ab  a     VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+
+* output q = nor(ab, pd)
+XMoa q   ab    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMob q   pd    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMoc nq  pd    VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMod q   ab    nq  VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+
+* keeper a = nor(ab, pd) while clk is low; the pd device sits at the rail
+XMk1 k1  pd    VDD VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
+XMk2 k2  ab    k1  VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
+XMk3 a   clk   k2  VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
+XMk4 a   clk_b k3  VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
+XMk5 k3  ab    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
+XMk6 k3  pd    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
 .ends ota_latch
+
+* ----------------------------------------------------------------------
+* Reset register: q2 rises at the second phi2 after pd falls
+* ----------------------------------------------------------------------
+.subckt ota_register pd pd_b phi1 phi1_b phi2 phi2_b q2 rst VDD VSS
+X1 pd_b m1 phi1 phi1_b pd VDD VSS ota_latch
+X2 m1   q1 phi2 phi2_b pd VDD VSS ota_latch
+X3 q1   m2 phi1 phi1_b pd VDD VSS ota_latch
+X4 m2   q2 phi2 phi2_b pd VDD VSS ota_latch
+XMrn rst q2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMrp rst q2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+.ends ota_register
 
 * ----------------------------------------------------------------------
 * Phase gated by pd: g = phase and not pd, g_b its complement
@@ -158,13 +184,8 @@ XMpd_la gla  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u
 XMpd_qp gpp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 XMpd_qn gpn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 
-* reset register: two stages, q2 rises at the second phi2 after release
-XL1 pd_b m1 phi1 phi1_b pd VDD VSS ota_latch
-XL2 m1   q1 phi2 phi2_b pd VDD VSS ota_latch
-XL3 q1   m2 phi1 phi1_b pd VDD VSS ota_latch
-XL4 m2   q2 phi2 phi2_b pd VDD VSS ota_latch
-XMrs_n  rst  q2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMrs_p  rst  q2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+* reset register
+XR pd pd_b phi1 phi1_b phi2 phi2_b q2 rst VDD VSS ota_register
 
 * switched-capacitor CMFB: Cc senses, Cs refreshes towards VCMO - vbn in phi2
 XCc_p   vctl outp cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cc}}

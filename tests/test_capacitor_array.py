@@ -563,6 +563,17 @@ def test_inset_extremes_picked_in_both_orders():
         assert insets.extremes({side: plates[side] for side in order}) == ((-0.05, [8.0]), (0.5, [7.0]))
 
 
+def test_inset_extremes_written():
+    """The paragraph under the inset table, by hand for three sides, and its form in the committed file."""
+    plates = {6.0: (0.1, 0.1, 5.9, 5.9), 7.0: (0.4, 0.3, 6.7, 6.5), 8.0: (-0.05, 0.0, 8.0, 8.0)}
+    assert insets.extremes_rst(plates) == (
+        "\nOver the 3 sides from 6.000 to 8.000 um on the 5 nm grid, the least inset is -0.050 um, at:\n\n"
+        "    8.000\n\nand the greatest is 0.500 um, at:\n\n    7.000\n")
+    tail = built(INSETS).read_text().split("\nOver the ", 1)[1]
+    assert re.fullmatch(r"\d+ sides from 5\.000 to 30\.000 um on the 5 nm grid, the least inset is \S+ um, at:\n\n"
+                        r"    [\d. ]+\n\nand the greatest is \S+ um, at:\n\n    [\d. ]+\n", tail)
+
+
 @pytest.mark.parametrize("name", ARRAY_CELLS)
 def test_mim_squares(name):
     expected = Counter()

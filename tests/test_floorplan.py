@@ -5,12 +5,13 @@
 import json
 
 import pytest
-from conftest import BUILD, DESIGN, assert_refused, built, finish, read_top, start_module
+from conftest import BUILD, DESIGN, ROOT, assert_refused, built, finish, read_top, start_module
 
 from sercaplayout import design as designmod, floorplan
 from sercaplayout.floorplan import FloorplanError
 
 DESIGN_DATA = designmod.load(DESIGN)
+TABLE       = ROOT / "doc" / "generated" / "floorplan.rst"
 
 
 # ----------------------------------------------------------------------
@@ -85,3 +86,23 @@ def test_missing_leaves_refused(tmp_path):
                                          "--json", tmp_path / "floorplan.json")})["run"]
     assert_refused(result, "cmim_w12u0_l12u0", "run make")
     assert not (tmp_path / "floorplan.json").exists()
+
+
+# ----------------------------------------------------------------------
+# Generated table and figures file
+# ----------------------------------------------------------------------
+
+def test_table_of_the_built_figures_repeats():
+    """The committed table, written again from the built figures, row by row and cell by cell."""
+    figures = json.loads(built(BUILD / "floorplan.json").read_text())
+    written = floorplan.table_rst(figures, "designs/allpass.toml and the leaves in build")
+    assert written.splitlines() == TABLE.read_text().splitlines()
+    cells = [line for line in written.splitlines() if line.startswith("     - ")]
+    assert len(cells) == 7 * (len(figures["rows"]) + 1)
+
+
+def test_figures_written_into_a_new_folder(tmp_path):
+    target = tmp_path / "new" / "deeper" / "floorplan.json"
+    result = finish({"run": start_module("sercaplayout.floorplan", DESIGN, "--build", BUILD, "--json", target)})["run"]
+    assert result.returncode == 0, result.stderr
+    assert json.loads(target.read_text())["rows"] == json.loads(built(BUILD / "floorplan.json").read_text())["rows"]

@@ -35,23 +35,25 @@ def operating_point(tmp_path_factory):
 
 
 def vdd_devices(netlist):
-    """Instance paths, as ngspice shows them, of devices with a drain or source on VDD."""
+    """Instance paths, as ngspice shows them, of devices with a drain or source on VDD, at any depth."""
     blocks = dict(re.findall(r"^\.subckt (\S+) [^\n]*\n(.*?)^\.ends", netlist, re.S | re.M))
-    paths = []
-    for line in blocks["ota"].splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        model = [f for f in fields[1:] if "=" not in f][-1]
-        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            if "VDD" in (fields[1], fields[3]):
-                paths.append(f"xdut.{fields[0].lower()}")
-        elif model in blocks:
-            for inner in blocks[model].splitlines():
-                parts = inner.split()
-                if parts and parts[0].startswith("X") and "VDD" in (parts[1], parts[3]):
-                    paths.append(f"xdut.{fields[0].lower()}.{parts[0].lower()}")
-    return paths
+
+    def inside(block, prefix):
+        paths = []
+        for line in blocks[block].splitlines():
+            fields = line.split()
+            if not fields or not fields[0].startswith("X"):
+                continue
+            model = [f for f in fields[1:] if "=" not in f][-1]
+            path = f"{prefix}.{fields[0].lower()}"
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                if "VDD" in (fields[1], fields[3]):
+                    paths.append(path)
+            elif model in blocks:
+                paths += inside(model, path)
+        return paths
+
+    return inside("ota", "xdut")
 
 
 def test_supply_is_the_sum_of_device_currents(operating_point):

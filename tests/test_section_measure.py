@@ -313,6 +313,47 @@ def test_release_of_each_case_from_its_record(tmp_path, case, release, first_rea
     assert not result["failed"]
 
 
+CYCLE = {"release": 2.0, "asserted": 7.0, "again": 10.0, "change": 18.5, "end": 35.0}     # us, case low
+
+
+def pd_cycled(first, asserted, again):
+    """Released at first, asserted again at asserted, released for good at again."""
+    return lambda t: np.where((t >= asserted) & (t < again), VDD, pd_level(first)(t)) * (t < again) \
+        + pd_level(again)(t) * (t >= again)
+
+
+@pytest.mark.parametrize("asserted, again", [(7.0, 10.0), (7.0, 9.5), (3.0, 10.0)])
+def test_last_of_two_releases_read(asserted, again):
+    """Of two releases, the later is read, whatever the length of the first run or of the second pd."""
+    time = np.round(np.arange(0, 20.0 + GRID / 2, GRID), 6)
+    pd = pd_cycled(CYCLE["release"], asserted, again)(time)
+    assert startup.release_time(time, pd, "record") == pytest.approx(again, abs=1e-9)
+
+
+@pytest.mark.parametrize("tau, settle", [(None, 0.48), (1.0, 1.48)])
+def test_cycled_case_settles_from_the_last_release(tmp_path, tau, settle):
+    """Settle time and step of a record of two releases count from the second; the first run is ignored.
+
+    A residue of 20 mV with a time constant of 1 us falls to the band of 6 mV (1 % of 0.6 V) 1.204 us
+    after the release at 10 us, so the first read inside is at 11.48 us, 1.48 us after the release.
+    """
+    extra = residues(0.02, tau, CYCLE["again"]) if tau else {}
+    first_run = {"residue_p": decay(0.1, 0.5, 0.0), "residue_n": decay(-0.1, 0.5, 0.0)}
+
+    def mixed(name):
+        return lambda t: np.where(t < CYCLE["again"], first_run[name](t), extra[name](t) if extra else 0.0)
+
+    outputs = section_outputs(0.0, change=CYCLE["change"], residue_p=mixed("residue_p"), residue_n=mixed("residue_n"))
+    path = write_case(tmp_path, "low", outputs=outputs, change=CYCLE["change"], end=CYCLE["end"],
+                      pd=pd_cycled(CYCLE["release"], CYCLE["asserted"], CYCLE["again"]))
+    result = startup.measure_case(path)
+    assert result["release_us"] == pytest.approx(CYCLE["again"])
+    assert result["step_us"] == pytest.approx(CYCLE["change"] + 0.48)
+    assert result["settle_p"] == pytest.approx(settle)
+    assert result["settle_n"] == pytest.approx(settle)
+    assert not result["failed"]
+
+
 # ----------------------------------------------------------------------
 # Start-up: settle times against hand counts
 # ----------------------------------------------------------------------
@@ -430,6 +471,21 @@ def test_common_mode_drift_edge(tmp_path, case, change, unsettled):
     outputs = section_outputs(HELD[case], residue_p=ramp, residue_n=ramp)
     result = startup.measure_case(write_case(tmp_path, case, outputs=outputs))
     assert (result["settle"] == pytest.approx(10.48 - release + 1)) == unsettled
+
+
+@pytest.mark.parametrize("above, steady", [(0.0, True), (2.0 ** -52, False)])
+def test_common_mode_drift_of_exactly_the_bound(above, steady):
+    """A drift of exactly a quarter of the band is steady; the least step above it is not.
+
+    A band of 2^-7 and a common mode of 1 V make the bound 2^-9 V and every value exact in binary.
+    """
+    band = 2.0 ** -7
+    bound = startup.DRIFT * band
+    common = np.array([1.0 - bound - above, 1.0, 1.0])
+    phases = np.array([0.98, 0.98, 0.98])
+    steady_p, steady_n = startup.steady_values(common, common, phases, 2, 0.0, band)
+    assert abs(common[1] - common[0]) == bound + above
+    assert (steady_p is not None and steady_n is not None) is steady
 
 
 @pytest.mark.parametrize("fraction", [0.0101, 0.0099, -0.0101, -0.0099])
@@ -578,7 +634,7 @@ STARTUP_REFUSALS = {
     "pd never falls":    (lambda f: write_case(f, "low", pd=lambda t: np.full_like(t, VDD)),
                           "startup_low_full.txt: pd is never released"),
     "pd rises again":    (lambda f: write_case(f, "held", pd=pd_back_at(15.0, RELEASE["held"])),
-                          "startup_held_full.txt: pd rises again after its release at 2.5 us"),
+                          "startup_held_full.txt: pd rises again at 15 us and is not released"),
     "pd starts at 0 V":  (lambda f: write_case(f, "low", pd=pd_from_zero(RELEASE["low"])),
                           "startup_low_full.txt: pd starts at 0 V"),
     "nan":               (with_nan, "NaN"),
@@ -743,6 +799,8 @@ GAIN_REFUSALS = {
     "garbled gain":    (GAIN_TEXT.replace("gain_0v60 = 5.5", "gain_0v60 = 5x5"), "gain_0v60"),
     "missing vdss":    (re.sub(r"\n +vdss .*", "", GAIN_TEXT),                   "has no vdss"),
     "negative gds":    (GAIN_TEXT.replace("1e-06", "-1e-06"),                    "not positive"),
+    "zero vdss":       (gain_log(levels={label: {BOOSTERS[0]: point(0.5, vdss=0.0), BOOSTERS[1]: point(0.5)}
+                                         for label in otagain.LEVELS}),           "has vdss 0, not positive"),
 }
 
 

@@ -64,16 +64,18 @@ def read_record(path):
 
 
 def release_time(time, pd, name):
-    """Instant at which pd falls through half its starting level, never to rise above it again."""
+    """Instant at which pd last falls through half its starting level, to stay below it to the end."""
     level = pd[0]
     if not level > 0:
         raise MeasureError(f"{name}: pd starts at {level:.6g} V, not asserted")
     below = pd < level / 2
     if not below.any():
         raise MeasureError(f"{name}: pd is never released")
-    first = int(np.argmax(below))
-    if not below[first:].all():
-        raise MeasureError(f"{name}: pd rises again after its release at {time[first]:.6g} us")
+    if not below[-1]:
+        rises = np.nonzero(~below[1:] & below[:-1])[0]
+        raise MeasureError(f"{name}: pd rises again at {time[rises[-1] + 1]:.6g} us and is not released "
+                           f"before the end of the record")
+    first = len(below) - int(np.argmin(below[::-1]))
     fraction = (pd[first - 1] - level / 2) / (pd[first - 1] - pd[first])
     return time[first - 1] + fraction * (time[first] - time[first - 1])
 

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------
+# measure/register.py  Reset register releases over corners and temperatures
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sercaplayout.measure import ngspice, spiceout
+from sercaplayout.measure.spiceout import MeasureError
+
+PROCESSES    = ("tt", "ff", "ss", "fs", "sf")
+TEMPERATURES = (-40.0, 27.0, 85.0)
+VECTORS      = ("v(pd)", "v(phi1)", "v(phi2)", "v(q2)")
+RECORD       = "register.txt"
+DECK         = "benches/register.sp"
+FILES        = ("header.spice", "cells.spice", "stimulus.spice")
+
+PERIOD_US    = 1.0
+EDGE_US      = 0.001
+PHI1         = (0.010, 0.489)     # start of the rise and of the fall, fraction of the period
+PHI2         = (0.510, 0.989)
+SEGMENT      = 5                  # periods from one assertion of pd to the next
+ASSERT_AT    = 0.3                # fraction of the first period of a segment
+RISE_WINDOW  = 0.5                # periods after the expected phi2 edge in which q2 must rise
+
+MOS_SECTION  = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_)(tt|ff|ss|fs|sf)(\S*)[ \t]*$", re.M)
+DIO_SECTION  = re.compile(r"^(\.lib\s+\S*cornerDIO\.lib\s+dio_)(tt|ff|ss)(\S*)[ \t]*$", re.M)
+TEMP_LINE    = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.M)
+TRAN_LINE    = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$", re.M)
+STEP_VALUE   = re.compile(r"\d+(\.\d+)?(n|p)")
+
+
+@dataclass(frozen=True)
+class Release:
+    """One release of pd: where in its period pd starts to fall, and the skew of the complements."""
+
+    fraction: float     # of the period
+    skew_ns:  float     # phi_b edges later (+) or earlier (-) than those of phi
+
+
+# both gaps, early, inside and late in each phase, the skew either way
+RELEASES = (Release(0.000, 0.0), Release(0.005, 0.5), Release(0.250, -0.5), Release(0.470, 0.0),
+            Release(0.495, 0.5), Release(0.500, -0.5), Release(0.750, 0.0), Release(0.995, 0.5))
+
+
+def release_instants(releases=RELEASES):
+    """Instant of each release in us: one segment each, pd asserted in the period before."""
+    return [(index * SEGMENT + 1 + release.fraction) * PERIOD_US for index, release in enumerate(releases)]
+
+
+def end_us(releases=RELEASES):
+    return len(releases) * SEGMENT * PERIOD_US
+
+
+# ----------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------
+
+def _pwl(points):
+    return " ".join(f"{time:.6f}u {level}" for time, level in points)
+
+
+def phase_points(window, inverted, releases=RELEASES):
+    """Breakpoints of one phase, or of its complement with the skew of each segment."""
+    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+    points = [(0.0, low)]
+    for index, release in enumerate(releases):
+        shift = release.skew_ns * 1e-3 if inverted else 0.0
+        for period in range(index * SEGMENT, (index + 1) * SEGMENT):
+            rise, fall = ((period + fraction) * PERIOD_US + shift for fraction in window)
+            points += [(rise, low), (rise + EDGE_US, high), (fall, high), (fall + EDGE_US, low)]
+    return points
+
+
+def pd_points(releases=RELEASES):
+    points = [(0.0, "{vdd}")]
+    for index, instant in enumerate(release_instants(releases)):
+        if index:
+            asserted = (index * SEGMENT + ASSERT_AT) * PERIOD_US
+            points += [(asserted, "0"), (asserted + EDGE_US, "{vdd}")]
+        points += [(instant, "{vdd}"), (instant + EDGE_US, "0")]
+    return points
+
+
+def stimulus_text(releases=RELEASES):
+    """Sources of the phases and of pd."""
+    lines = ["* phases and pd of the register bench, written by sercaplayout.measure.register"]
+    for name, node, window, inverted in (("Vp1", "phi1", PHI1, False), ("Vp1b", "phi1_b", PHI1, True),
+                                         ("Vp2", "phi2", PHI2, False), ("Vp2b", "phi2_b", PHI2, True)):
+        lines.append(f"{name} {node} 0 pwl({_pwl(phase_points(window, inverted, releases))})")
+    lines.append(f"Vpd pd 0 pwl({_pwl(pd_points(releases))})")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+
+def crossings(time, values, level, rising):
+    """Instants at which values cross level upwards (rising) or downwards, interpolated."""
+    above = values > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def expected_rise(release_us, phi1_rises, phi1_falls, phi2_rises):
+    """The phi2 edge at which q2 must rise: the second after phi1 has first been high since the release."""
+    inside = [rise for rise, fall in zip(phi1_rises, phi1_falls) if rise <= release_us < fall]
+    later = phi1_rises[phi1_rises > release_us]
+    if inside:
+        capture = release_us
+    elif len(later):
+        capture = later[0]
+    else:
+        return None
+    edges = phi2_rises[phi2_rises > capture]
+    return edges[1] if len(edges) > 1 else None
+
+
+def measure_record(path):
+    """Per release: its instant, the expected and the actual rise of q2, both delays and the verdict."""
+    names, data = spiceout.read_wrdata(path)
+    pd, phi1, phi2, q2 = (spiceout.column(names, data, name, path) for name in VECTORS)
+    time = data[:, 0] * 1e6
+    name = Path(path).name
+
+    # Levels and edges
+    vdd = pd[0]
+    if not vdd > 0:
+        raise MeasureError(f"{name}: pd starts at {vdd:.6g} V, not asserted")
+    half = vdd / 2
+    releases = crossings(time, pd, half, rising=False)
+    assertions = crossings(time, pd, half, rising=True)
+    phi1_rises, phi1_falls = crossings(time, phi1, half, True), crossings(time, phi1, half, False)
+    phi2_rises = crossings(time, phi2, half, True)
+    q2_rises, q2_falls = crossings(time, q2, half, True), crossings(time, q2, half, False)
+    if not len(releases):
+        raise MeasureError(f"{name}: pd is never released")
+    if phi1[0] > half:
+        raise MeasureError(f"{name}: phi1 starts high")
+    if q2[0] > half:
+        raise MeasureError(f"{name}: q2 starts high while pd is asserted")
+
+    # Each release up to the next assertion
+    results = []
+    for release in releases:
+        following = assertions[assertions > release]
+        stop = following[0] if len(following) else time[-1]
+        expected = expected_rise(release, phi1_rises, phi1_falls, phi2_rises)
+        if expected is None or expected + RISE_WINDOW * PERIOD_US > stop:
+            where = f"pd is asserted again at {stop:.4f} us" if len(following) else "the record ends"
+            raise MeasureError(f"{name}: {where} before the rise of q2 expected after the release at "
+                               f"{release:.4f} us")
+        rises = q2_rises[(q2_rises > release) & (q2_rises < stop)]
+        falls = q2_falls[(q2_falls > release) & (q2_falls < stop)]
+        rise = rises[0] if len(rises) else None
+        delay = None if rise is None else int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= rise)))
+        failed = (np.interp(release, time, q2) > half or rise is None or len(falls) > 0
+                  or not expected <= rise < expected + RISE_WINDOW * PERIOD_US)
+        results.append({"release_us": release, "rise_us": rise, "delay": delay, "failed": bool(failed),
+                        "expected": int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= expected)))})
+    return results
+
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+def corner_header(header, process, temperature):
+    """The header of signoff with the MOS and diode sections of process and the temperature."""
+    if not MOS_SECTION.search(header):
+        raise MeasureError("the header loads no cornerMOSlv.lib or cornerMOShv.lib section mos_*")
+    if len(TEMP_LINE.findall(header)) != 1:
+        raise MeasureError("the header has no single .temp line")
+    if process not in PROCESSES:
+        raise MeasureError(f"unknown process corner '{process}', expected one of {', '.join(PROCESSES)}")
+    diode = process if process in ("ss", "ff") else "tt"
+    text = MOS_SECTION.sub(lambda found: f"{found[1]}{process}{found[3]}", header)
+    text = DIO_SECTION.sub(lambda found: f"{found[1]}{diode}{found[3]}", text)
+    return TEMP_LINE.sub(f".temp {temperature:g}", text)
+
+
+def deck_text(deck, max_step):
+    """The bench deck with the maximum step of its transient set."""
+    if not STEP_VALUE.fullmatch(max_step):
+        raise MeasureError(f"maximum step '{max_step}' is not a number of ns or ps, as 5n")
+    if len(TRAN_LINE.findall(deck)) != 1:
+        raise MeasureError("the deck has no single 'tran TSTEP TSTOP TSTART TMAX' line")
+    return TRAN_LINE.sub(lambda found: found[1] + max_step, deck)
+
+
+def label(process, temperature):
+    return f"{process}_{temperature:g}C".replace("-", "m")
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def summarise(runs):
+    """Figures and listing lines of {label: results} of every corner and temperature."""
+    if not runs:
+        raise MeasureError("no corner was run")
+    lines = ["register releases: release instant in us, phi2 edges to the rise of q2 (expected)"]
+    failed, delays = 0, []
+    for name, results in runs.items():
+        if not results:
+            raise MeasureError(f"{name}: no release in the record")
+        words = []
+        for result in results:
+            got = "none" if result["delay"] is None else str(result["delay"])
+            mark = " FAILED" if result["failed"] else ""
+            words.append(f"{result['release_us']:.3f}:{got}({result['expected']}){mark}")
+            failed += result["failed"]
+            if result["delay"] is not None:
+                delays.append(result["delay"])
+        lines.append(f"  {name:9s} " + " ".join(words))
+    figures = {"failed_releases": failed, "releases": sum(len(results) for results in runs.values())}
+    if delays:
+        figures["delay_periods_min"] = min(delays)
+        figures["delay_periods_max"] = max(delays)
+    return figures, lines
+
+
+def run_corner(folder, deck, header, netlist, process, temperature, max_step):
+    """Run the deck at one process corner and temperature; the results of its releases."""
+    run_dir = Path(folder) / label(process, temperature)
+    files = {Path(deck).name: deck_text(spiceout.read_text(deck, "bench deck"), max_step),
+             "header.spice": corner_header(header, process, temperature), "cells.spice": netlist,
+             "stimulus.spice": stimulus_text()}
+    try:
+        ngspice.run(deck, run_dir, files, ())
+    except ngspice.SimulationError as error:
+        raise MeasureError(f"{label(process, temperature)}: {error}") from None
+    return measure_record(run_dir / RECORD)
+
+
+def _words(text, kind):
+    try:
+        return tuple(kind(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sercaplayout.measure.register",
+                                     description="Releases of the reset register at every process corner "
+                                                 "and temperature, with the header and netlist of signoff.")
+    parser.add_argument("--deck", default=DECK, help="bench deck")
+    parser.add_argument("--max-step", default="5n", help="maximum time step of the transient")
+    parser.add_argument("--processes", type=lambda text: _words(text, str), default=PROCESSES)
+    parser.add_argument("--temperatures", type=lambda text: _words(text, float), default=TEMPERATURES)
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    args = parser.parse_args(argv)
+    try:
+        folder = spiceout.run_folder()
+        header_path, netlist_path = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not header_path or not netlist_path:
+            raise MeasureError("set SIGNOFF_HEADER and SIGNOFF_NETLIST, as signoff does")
+        header = spiceout.read_text(header_path, "signoff header")
+        netlist = spiceout.read_text(netlist_path, "signoff netlist")
+        if len(set(args.processes)) != len(args.processes) or len(set(args.temperatures)) != len(args.temperatures):
+            raise MeasureError("a process corner or temperature is named twice")
+        if args.jobs < 1:
+            raise MeasureError(f"--jobs must be 1 or more, not {args.jobs}")
+        pairs = [(process, temperature) for process in args.processes for temperature in args.temperatures]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            done = [pool.submit(run_corner, folder, args.deck, header, netlist, process, temperature, args.max_step)
+                    for process, temperature in pairs]
+            runs = {label(*pair): future.result() for pair, future in zip(pairs, done)}
+        figures, lines = summarise(runs)
+    except MeasureError as error:
+        print(f"error: register: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines + spiceout.figure_lines(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

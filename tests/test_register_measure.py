@@ -1,0 +1,398 @@
+# ----------------------------------------------------------------------
+# test_register_measure.py  Register and pd sweep benches: records, corners
+# ----------------------------------------------------------------------
+
+import re
+
+import numpy as np
+import pytest
+from conftest import ROOT, assert_refused, finish, start_module
+
+from sercaplayout.measure import pdsweep, register
+from sercaplayout.measure.spiceout import MeasureError
+
+MODULE = "sercaplayout.measure.register"
+VDD    = 1.2
+GRID   = 0.01      # us, besides every breakpoint
+EDGE   = 0.001     # us
+LATE   = 0.010     # us, q2 rises this long after its phi2 edge
+
+# Release instant and the phi2 edge at which q2 must rise, counted by hand from the phase timing:
+# phi1 crosses half VDD at 0.0105 and 0.4895 us of each period, phi2 rises through it at 0.5105 us,
+# and pd crosses it 0.5 ns after the release starts.
+HAND = ((1.0005, 2.5105, 2), (6.0055, 7.5105, 2), (11.2505, 12.5105, 2), (16.4705, 17.5105, 2),
+        (21.4955, 23.5105, 3), (26.5005, 28.5105, 3), (31.7505, 33.5105, 2), (36.9955, 38.5105, 2))
+
+HEADER = """* run at tt, 1.2 V, 27 C
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+# ----------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------
+
+def levels(points):
+    times = np.array([time for time, _ in points])
+    values = np.array([VDD if level == "{vdd}" else 0.0 for _, level in points])
+    return times, values
+
+
+def source(points, time):
+    times, values = levels(points)
+    return np.interp(time, times, values)
+
+
+def q2_wave(time, rises, falls):
+    """Low, then high from each rise to the fall that follows it."""
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        wave = np.maximum(wave, np.interp(time, [rise, rise + EDGE, fall, fall + EDGE], [0, VDD, VDD, 0],
+                                          left=0, right=0))
+    return wave
+
+
+def assertions():
+    """Instants at which pd rises after each release, and the record's end."""
+    return [(index * register.SEGMENT + register.ASSERT_AT) for index in range(1, len(register.RELEASES))] + [40.5]
+
+
+def write_record(path, rises=None, falls=None, end=None, names=register.VECTORS, spoil=None):
+    end = end or register.end_us()
+    rises = [edge + LATE for _, edge, _ in HAND] if rises is None else rises
+    falls = assertions() if falls is None else falls
+    breaks = [time for points in (register.pd_points(), register.phase_points(register.PHI1, False),
+                                  register.phase_points(register.PHI2, False)) for time, _ in points]
+    breaks += [edge + shift for edge in [*rises, *falls] if edge is not None for shift in (0, EDGE)]
+    time = np.unique(np.round(np.concatenate([np.arange(round(end / GRID) + 1) * GRID, breaks]), 7))
+    time = time[time <= end]
+    vectors = {"v(pd)": source(register.pd_points(), time),
+               "v(phi1)": source(register.phase_points(register.PHI1, False), time),
+               "v(phi2)": source(register.phase_points(register.PHI2, False), time),
+               "v(q2)": q2_wave(time, [rise for rise in rises if rise is not None],
+                                [fall for rise, fall in zip(rises, falls) if rise is not None])}
+    if spoil:
+        spoil(time, vectors)
+    columns = [time * 1e-6] + [vectors[name] for name in names]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join([" ".join(("time",) + tuple(names))] + rows) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def on_time(tmp_path_factory):
+    return register.measure_record(write_record(tmp_path_factory.mktemp("register") / "register.txt"))
+
+
+def with_rise(tmp_path, index, rise, falls=None):
+    rises = [edge + LATE for _, edge, _ in HAND]
+    rises[index] = rise
+    return register.measure_record(write_record(tmp_path / "register.txt", rises, falls))
+
+
+# ----------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------
+
+def test_stimulus_breakpoints_increase():
+    for points in (register.pd_points(), register.phase_points(register.PHI1, False),
+                   register.phase_points(register.PHI2, True)):
+        times, _ = levels(points)
+        assert (np.diff(times) > 0).all()
+        assert times[-1] <= register.end_us()
+
+
+def test_skew_of_each_segment():
+    plain, _ = levels(register.phase_points(register.PHI1, False))
+    skewed, _ = levels(register.phase_points(register.PHI1, True))
+    edges = 4 * register.SEGMENT
+    for index, release in enumerate(register.RELEASES):
+        shift = skewed[1 + index * edges:1 + (index + 1) * edges] - plain[1 + index * edges:1 + (index + 1) * edges]
+        assert np.allclose(shift, release.skew_ns * 1e-3, atol=1e-9)
+    assert {release.skew_ns for release in register.RELEASES} == {-0.5, 0.0, 0.5}
+
+
+def test_stimulus_names_every_source():
+    text = register.stimulus_text()
+    for name, node in (("Vp1", "phi1"), ("Vp1b", "phi1_b"), ("Vp2", "phi2"), ("Vp2b", "phi2_b"), ("Vpd", "pd")):
+        assert re.search(rf"^{name} {node} 0 pwl\(", text, re.M), name
+
+
+# ----------------------------------------------------------------------
+# Releases
+# ----------------------------------------------------------------------
+
+def test_releases_against_hand_count(on_time):
+    assert len(on_time) == len(HAND)
+    for result, (release, _, delay) in zip(on_time, HAND):
+        assert result["release_us"] == pytest.approx(release, abs=1e-4)
+        assert result["expected"] == delay
+        assert result["delay"] == delay
+        assert not result["failed"]
+
+
+def test_rise_one_period_late_fails(tmp_path):
+    results = with_rise(tmp_path, 0, HAND[0][1] + 1 + LATE)
+    assert results[0]["failed"] and results[0]["delay"] == 3 and results[0]["expected"] == 2
+    assert not any(result["failed"] for result in results[1:])
+
+
+def test_rise_that_never_comes_fails(tmp_path):
+    results = with_rise(tmp_path, 4, None)
+    assert results[4]["failed"] and results[4]["delay"] is None
+    assert sum(result["failed"] for result in results) == 1
+
+
+@pytest.mark.parametrize("offset, failed", [(-0.002, True), (0.0005, False),
+                                            (register.RISE_WINDOW - 0.002, False),
+                                            (register.RISE_WINDOW + 0.002, True)])
+def test_rise_window_edges(tmp_path, offset, failed):
+    results = with_rise(tmp_path, 2, HAND[2][1] + offset)
+    assert results[2]["failed"] is failed
+
+
+def test_q2_falling_before_the_next_assertion_fails(tmp_path):
+    falls = assertions()
+    falls[3] = HAND[3][1] + 1.0
+    results = register.measure_record(write_record(tmp_path / "register.txt", falls=falls))
+    assert results[3]["failed"]
+    assert sum(result["failed"] for result in results) == 1
+
+
+def test_q2_left_high_through_power_down_fails(tmp_path):
+    falls = assertions()
+    falls[5] = falls[6]
+    rises = [edge + LATE for _, edge, _ in HAND]
+    rises[6] = None
+    results = register.measure_record(write_record(tmp_path / "register.txt", rises, falls))
+    assert results[6]["failed"]
+    assert not results[5]["failed"]
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def result(delay, failed, expected=2):
+    return {"release_us": 1.0, "rise_us": None, "delay": delay, "failed": failed, "expected": expected}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_figures_in_both_orders(order):
+    runs = {"a": [result(2, False), result(3, True)], "b": [result(None, True), result(4, True, 3)]}
+    figures, lines = register.summarise({name: runs[name] for name in order})
+    assert figures == {"failed_releases": 3, "releases": 4, "delay_periods_min": 2, "delay_periods_max": 4}
+    assert [line.split()[0] for line in lines[1:]] == list(order)
+    assert sum("FAILED" in line for line in lines) == 2
+
+
+def test_figures_without_any_rise():
+    figures, _ = register.summarise({"tt_27C": [result(None, True)]})
+    assert figures == {"failed_releases": 1, "releases": 1}
+
+
+def test_summary_refusals():
+    with pytest.raises(MeasureError, match="no corner"):
+        register.summarise({})
+    with pytest.raises(MeasureError, match="no release"):
+        register.summarise({"tt_27C": []})
+
+
+# ----------------------------------------------------------------------
+# Refused records
+# ----------------------------------------------------------------------
+
+def spoiled_pd(level):
+    def spoil(time, vectors):
+        vectors["v(pd)"] = np.full_like(time, level)
+    return spoil
+
+
+def early_assertion(time, vectors):
+    vectors["v(pd)"] = np.where((time > 2.0) & (time < 2.2), VDD, vectors["v(pd)"])
+
+
+REFUSALS = {
+    "never released":   ({"spoil": spoiled_pd(VDD)}, "never released"),
+    "not asserted":     ({"spoil": spoiled_pd(0.0)}, "not asserted"),
+    "short record":     ({"end": 38.0}, "record ends"),
+    "early assertion":  ({"spoil": early_assertion}, "asserted again"),
+    "missing vector":   ({"names": ("v(pd)", "v(phi1)", "v(q2)")}, "no vector v(phi2)"),
+    "q2 starts high":   ({"spoil": lambda time, vectors: vectors["v(q2)"].__setitem__(0, VDD)}, "q2 starts high"),
+    "phi1 starts high": ({"spoil": lambda time, vectors: vectors["v(phi1)"].__setitem__(0, VDD)}, "phi1 starts high"),
+}
+
+
+@pytest.mark.parametrize("name", REFUSALS)
+def test_record_refusals(tmp_path, name):
+    options, words = REFUSALS[name]
+    path = write_record(tmp_path / "register.txt", **options)
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        register.measure_record(path)
+
+
+def test_missing_and_garbled_records(tmp_path):
+    with pytest.raises(MeasureError, match="no wrdata file"):
+        register.measure_record(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(pd) v(phi1) v(phi2) v(q2)\n0 1.2 0 0 0\n1e-9 1.2 zero 0 0\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        register.measure_record(garbled)
+
+
+# ----------------------------------------------------------------------
+# Corners and deck
+# ----------------------------------------------------------------------
+
+def test_corner_header_sections_and_temperature():
+    text = register.corner_header(HEADER, "fs", -40)
+    assert "cornerMOSlv.lib mos_fs\n" in text and "cornerMOShv.lib mos_fs\n" in text
+    assert "cornerDIO.lib dio_tt\n" in text and ".temp -40\n" in text
+    assert "res_typ" in text and "cap_typ" in text and "mos_tt" not in text
+    text = register.corner_header(HEADER.replace("mos_tt", "mos_tt_mismatch"), "ss", 85)
+    assert "mos_ss_mismatch" in text and "dio_ss" in text and ".temp 85\n" in text
+
+
+@pytest.mark.parametrize("header, process, words", [
+    (HEADER.replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib typical").replace("cornerMOShv.lib mos_tt", "x"),
+     "tt", "no cornerMOSlv.lib"),
+    (HEADER.replace(".temp 27\n", ""), "tt", "no single .temp"),
+    (HEADER + ".temp 85\n", "tt", "no single .temp"),
+    (HEADER, "nokit", "unknown process corner"),
+])
+def test_corner_header_refusals(header, process, words):
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        register.corner_header(header, process, 27)
+
+
+def test_deck_step_set():
+    deck = (ROOT / register.DECK).read_text()
+    assert re.search(r"^tran 1n 40u 0 5n$", deck, re.M)
+    assert re.search(r"^tran 1n 40u 0 1n$", register.deck_text(deck, "1n"), re.M)
+    assert f"{register.end_us():g}u" in re.search(r"^tran .*$", deck, re.M)[0]
+
+
+@pytest.mark.parametrize("deck, step, words", [
+    ("tran 1n 40u 0 5n\n", "5ns", "not a number of ns"),
+    ("tran 1n 40u 0 5n\n", "", "not a number of ns"),
+    ("* no transient\n", "5n", "no single"),
+    ("tran 1n 40u 0 5n\ntran 1n 40u 0 5n\n", "5n", "no single"),
+])
+def test_deck_refusals(deck, step, words):
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        register.deck_text(deck, step)
+
+
+def test_command_refusals(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    runs = {"no header": start_module(MODULE, env={"SIGNOFF_DIR": str(tmp_path)}, unset=("SIGNOFF_HEADER",)),
+            "no folder": start_module(MODULE, unset=("SIGNOFF_DIR",)),
+            "twice": start_module(MODULE, "--processes", "tt,tt",
+                                  env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                       "SIGNOFF_NETLIST": str(header)}),
+            "missing netlist": start_module(MODULE, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                                         "SIGNOFF_NETLIST": str(tmp_path / "absent.spice")}),
+            "no jobs": start_module(MODULE, "--jobs", 0,
+                                    env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                         "SIGNOFF_NETLIST": str(header)})}
+    results = finish(runs)
+    for name, words in (("no header", "SIGNOFF_HEADER"), ("no folder", "SIGNOFF_DIR"), ("twice", "named twice"),
+                        ("missing netlist", "absent.spice"), ("no jobs", "--jobs must be 1 or more")):
+        assert_refused(results[name], words)
+        assert results[name].stdout == "", name
+
+
+# ----------------------------------------------------------------------
+# pd sweep
+# ----------------------------------------------------------------------
+
+SWEEP_RELEASES   = [1.0 + 4 * index for index in range(8)]
+SWEEP_ASSERTIONS = [3.0, 7.0105, 11.25, 15.4895, 19.5, 23.5105, 27.75, 31.9895]
+SWEEP_END        = 33.0
+Q2               = "v(xdut.xota.q2)"
+
+
+def write_sweep(path, rises=None, falls=None, end=SWEEP_END, assertions=SWEEP_ASSERTIONS, names=("v(pd)", Q2)):
+    """pd and q2 of a sweep: q2 rises 1.51 us after each release and falls with each assertion."""
+    rises = [release + 1.51 for release in SWEEP_RELEASES] if rises is None else rises
+    falls = [asserted + 0.001 for asserted in assertions] if falls is None else falls
+    pd = [(0.0, "{vdd}")]
+    for release, asserted in zip(SWEEP_RELEASES, assertions):
+        pd += [(release, "{vdd}"), (release + EDGE, "0"), (asserted, "0"), (asserted + EDGE, "{vdd}")]
+    breaks = [time for time, _ in pd] + [edge + shift for edge in [*rises, *falls] if edge is not None
+                                         for shift in (0, EDGE)]
+    time = np.unique(np.round(np.concatenate([np.arange(round(end / GRID) + 1) * GRID, breaks]), 7))
+    time = time[time <= end]
+    vectors = {"v(pd)": source(pd, time),
+               Q2: q2_wave(time, [rise for rise in rises if rise is not None],
+                           [fall for rise, fall in zip(rises, falls) if rise is not None])}
+    columns = [time * 1e-6] + [vectors[name] for name in names]
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join([" ".join(("time",) + tuple(names))] + rows) + "\n")
+    return path
+
+
+def test_sweep_of_a_running_register(tmp_path):
+    results = pdsweep.measure(write_sweep(tmp_path / "pd_sweep.txt"), 8, SWEEP_END)
+    assert [round(result["asserted_us"], 4) for result in results] == [round(a + 0.0005, 4) for a in SWEEP_ASSERTIONS]
+    assert [round(result["release_us"], 4) for result in results] == [round(r + 0.0005, 4) for r in SWEEP_RELEASES]
+    assert all(result["running"] and result["cleared"] for result in results)
+
+
+def test_sweep_without_a_restart(tmp_path):
+    rises = [release + 1.51 for release in SWEEP_RELEASES]
+    rises[3] = None
+    results = pdsweep.measure(write_sweep(tmp_path / "pd_sweep.txt", rises), 8, SWEEP_END)
+    assert [result["running"] for result in results] == [True, True, True, False, True, True, True, True]
+    assert all(result["cleared"] for result in results)
+
+
+@pytest.mark.parametrize("late, cleared", [(pdsweep.CLEAR_US - 0.005, True), (pdsweep.CLEAR_US + 0.005, False)])
+def test_sweep_clear_edge(tmp_path, late, cleared):
+    falls = [asserted + 0.001 for asserted in SWEEP_ASSERTIONS]
+    falls[6] = SWEEP_ASSERTIONS[6] + late
+    results = pdsweep.measure(write_sweep(tmp_path / "pd_sweep.txt", falls=falls), 8, SWEEP_END)
+    assert results[6]["cleared"] is cleared
+    assert sum(not result["cleared"] for result in results) == (0 if cleared else 1)
+
+
+def test_sweep_figures_printed(tmp_path):
+    rises = [release + 1.51 for release in SWEEP_RELEASES]
+    rises[0] = None
+    write_sweep(tmp_path / "pd_sweep.txt", rises)
+    result = finish({"run": start_module("sercaplayout.measure.pdsweep", env={"SIGNOFF_DIR": str(tmp_path)})})["run"]
+    assert result.returncode == 0, result.stderr
+    assert "assertions = 8\n" in result.stdout and "missed_restarts = 1\n" in result.stdout
+    assert result.stdout.count("running NO") == 1
+
+
+SWEEP_REFUSALS = {
+    "short record":    ({"end": 32.5}, "ends at 32.5 us"),
+    "one assertion less": ({"assertions": SWEEP_ASSERTIONS[:7] + [40.0]}, "asserted 7 times"),
+    "missing q2":      ({"names": ("v(pd)",)}, "no vector v(xdut.xota.q2)"),
+}
+
+
+@pytest.mark.parametrize("name", SWEEP_REFUSALS)
+def test_sweep_refusals(tmp_path, name):
+    options, words = SWEEP_REFUSALS[name]
+    path = write_sweep(tmp_path / "pd_sweep.txt", **options)
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        pdsweep.measure(path, 8, SWEEP_END)
+
+
+def test_sweep_missing_and_garbled_records(tmp_path):
+    with pytest.raises(MeasureError, match="no wrdata file"):
+        pdsweep.measure(tmp_path / "pd_sweep.txt", 8, SWEEP_END)
+    (tmp_path / "pd_sweep.txt").write_text("time v(pd) v(xdut.xota.q2)\n0 1.2 0\n1e-9 1.2\n")
+    result = finish({"run": start_module("sercaplayout.measure.pdsweep", env={"SIGNOFF_DIR": str(tmp_path)})})["run"]
+    assert_refused(result, "2 fields, expected 3")
