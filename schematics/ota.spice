@@ -8,9 +8,11 @@
 * Latch cleared by pd: transparent while clk is high
 * ----------------------------------------------------------------------
 * The output q is a gate of its own, outside the storage loop, so that the
-* next latch's input gate can never pull on this latch's state. The
-* keeper is clocked off while the input gate conducts, and it is long, so
-* that it loses by a wide margin during the skew of clk and clk_b.
+* next latch's input gate can never pull on this latch's state. The keeper
+* is clocked off while both devices of the input gate conduct. A skew of
+* clk and clk_b leaves one input device against one keeper device for the
+* length of the skew, and neither needs to win that: the whole gate then
+* drives the node.
 .subckt ota_latch d q clk clk_b pd VDD VSS
 * input gate
 XMgn d   clk   a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1

@@ -151,12 +151,20 @@ def test_rise_that_never_comes_fails(tmp_path):
     assert sum(result["failed"] for result in results) == 1
 
 
-@pytest.mark.parametrize("offset, failed", [(-0.002, True), (0.0005, False),
+@pytest.mark.parametrize("offset, failed", [(-register.EARLY_US - 0.001, True), (-register.EARLY_US + 0.0005, False),
                                             (register.RISE_WINDOW - 0.002, False),
                                             (register.RISE_WINDOW + 0.002, True)])
 def test_rise_window_edges(tmp_path, offset, failed):
     results = with_rise(tmp_path, 2, HAND[2][1] + offset)
     assert results[2]["failed"] is failed
+    assert results[2]["delay"] == (1 if offset < -register.EARLY_US else 2)
+
+
+def test_rise_led_by_the_complement_counted_at_its_edge(tmp_path):
+    """q2 crossing half VDD 0.2 ps before phi2 does, as it did at ff when phi2_b led by 0.5 ns."""
+    results = with_rise(tmp_path, 5, HAND[5][1] - EDGE / 2 - 2e-7)
+    assert results[5]["rise_us"] < HAND[5][1]
+    assert not results[5]["failed"] and results[5]["delay"] == 3
 
 
 def test_q2_falling_before_the_next_assertion_fails(tmp_path):

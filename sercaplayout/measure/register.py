@@ -29,6 +29,7 @@ PHI2         = (0.510, 0.989)
 SEGMENT      = 5                  # periods from one assertion of pd to the next
 ASSERT_AT    = 0.3                # fraction of the first period of a segment
 RISE_WINDOW  = 0.5                # periods after the expected phi2 edge in which q2 must rise
+EARLY_US     = 0.002              # q2 may rise this much before phi2 crosses half VDD
 
 MOS_SECTION  = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_)(tt|ff|ss|fs|sf)(\S*)[ \t]*$", re.M)
 DIO_SECTION  = re.compile(r"^(\.lib\s+\S*cornerDIO\.lib\s+dio_)(tt|ff|ss)(\S*)[ \t]*$", re.M)
@@ -162,9 +163,12 @@ def measure_record(path):
         rises = q2_rises[(q2_rises > release) & (q2_rises < stop)]
         falls = q2_falls[(q2_falls > release) & (q2_falls < stop)]
         rise = rises[0] if len(rises) else None
-        delay = None if rise is None else int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= rise)))
+
+        # A phi2_b that leads phi2 opens the latch before phi2 crosses half VDD.
+        delay = None if rise is None else \
+            int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= rise + EARLY_US)))
         failed = (np.interp(release, time, q2) > half or rise is None or len(falls) > 0
-                  or not expected <= rise < expected + RISE_WINDOW * PERIOD_US)
+                  or not expected - EARLY_US <= rise < expected + RISE_WINDOW * PERIOD_US)
         results.append({"release_us": release, "rise_us": rise, "delay": delay, "failed": bool(failed),
                         "expected": int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= expected)))})
     return results
