@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------
-# test_ota.py  OTA figures against hand sums from its operating point
+# test_ota.py  OTA operating point by hand, and pd at a period boundary
 # ----------------------------------------------------------------------
 
 import math
 import re
+import shutil
+import subprocess
 
+import numpy as np
 import pytest
 from conftest import BUILD, CASES, built
 
@@ -80,3 +83,28 @@ def test_gain_against_gm_times_output_resistance(operating_point):
     up = gm("xmcp_p") / gds("xmcp_p") * (1 + boost_b) / gds("xmsr_p")
     hand = gm("xmin_n") * down * up / (down + up)
     assert abs(20 * math.log10(hand) - figures["gain_db"]) < GAIN_AGREEMENT_DB
+
+
+# ----------------------------------------------------------------------
+# pd asserted at a period boundary
+# ----------------------------------------------------------------------
+
+def test_pd_at_a_period_boundary_runs_through(tmp_path):
+    """The run that the review saw abort at ss finishes, and pd_b and the register follow pd."""
+    deck = CASES / "startup_abort" / "pd_at_period_boundary.sp"
+    shutil.copy(deck, tmp_path / deck.name)
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit_text())
+    (tmp_path / "corner.inc").write_text(corner_include("ss", "wcs"))
+    (tmp_path / "dut.spice").write_text(built(BUILD / "spice" / "allpass_section.spice").read_text())
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=ngspice.TIMEOUT)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    # The operating point with pd asserted needs source stepping; that warning alone is no failure.
+    spiceout.read_figures(run.stdout + run.stderr, [])
+    names, data = spiceout.read_wrdata(tmp_path / "pd_boundary.txt")
+    time = data[:, 0] * 1e6
+    pd_b, q2 = (spiceout.column(names, data, name, "record") for name in ("v(xdut.xota.pd_b)", "v(xdut.xota.q2)"))
+    assert time[-1] == pytest.approx(9.0)
+    assert np.interp(6.99, time, q2) > 1.1 and np.interp(6.99, time, pd_b) > 1.1
+    assert (q2[time > 7.1] < 0.1).all() and (pd_b[time > 7.1] < 0.1).all()
