@@ -344,33 +344,33 @@ covering run.
    * - Runs
      - high
      - The register alone (four latches, the pd inverter, 20 fF on q2) never let go at fs and 27 C or at ss and 85 C, and the startup bench read 25 us at ss and 85 C. When phi1 rose, the third latch's input gate pulled the second latch's output, which was also its storage node, down through its own feedback gate.
-     - Each latch keeps its output out of its storage loop, and its keeper is clocked off while the input gate conducts; a register bench drives the register alone at the five process corners and three temperatures (section 4.6).
+     - Each latch keeps its output out of its storage loop, and its keeper is clocked off while the input gate conducts. A register bench drives the register alone at the five process corners and three temperatures (section 4.6).
      - Covered on the schematic. The register bench (``benches/register.sp``, ``sercaplayout.measure.register``) runs eight releases a transient, both gaps, early, inside and late in each phase, with the complementary phases skewed by 0.5 ns either way, at tt, ff, ss, fs and sf at -40, 27 and 85 C. The row register_releases holds its count of releases that came late, early or never at 0. On the first latch the bench counted 6 of 120 (3 of 8 at fs and 27 C and at ss and 85 C, none elsewhere), and on the present latch 0 of 120 at a 5 ns step and at a 1 ns step (doc/ota.rst, sections 1.6 and 3.5). The startup bench gives 3.98 us at ss and 85 C and at fs and 85 C.
    * - D2
      - medium
      - fs and sf as corners of the section's configuration would judge every locked row at five corners and cost 148 to 210 CPU-minutes.
-     - fs and sf never enter the section's configuration; the register bench sweeps its own corners and temperatures (section 4.6).
-     - Covered. signoff/allpass.toml keeps tt, ff and ss. The register bench is a command bench whose row runs at tt with a reason; from the tt header that signoff gives, it writes the MOS and diode sections of each of the five process corners and each temperature itself. The by-hand runs at fs and sf of doc/ota.rst, section 3.5, use signoff/corners.toml, which includes signoff/allpass.toml and adds the two corners; CI never runs it.
+     - fs and sf never enter the section's configuration, and the register bench sweeps its own corners and temperatures (section 4.6).
+     - Covered. signoff/allpass.toml keeps tt, ff and ss. The register bench is a command bench whose row runs at tt with a reason. From the tt header that signoff gives, it writes the MOS and diode sections of each of the five process corners and each temperature itself. The by-hand runs at fs and sf of doc/ota.rst, section 3.5, use signoff/corners.toml, which includes signoff/allpass.toml and adds the two corners. CI never runs it.
    * - D4
      - medium
-     - The planned cycled case asserted pd in the middle of a phase, which ran through; the abort had come at a period boundary (7.000 us) on pd_b.
+     - The planned cycled case asserted pd in the middle of a phase, which ran through, but the abort had come at a period boundary (7.000 us) on pd_b.
      - pd is asserted at a period boundary in the cycled case, a sweep asserts pd at eight instants at two steps, and the aborting deck stays as a listed case until mended (section 4.5).
-     - Covered on the schematic, with one part not reproduced. The cycled case of the startup bench asserts pd at 7.000 us, in the gap after phi2, at tt, ff and ss in every sign-off. The pd_sweep bench (``benches/pd_sweep.sp``) asserts pd at eight instants of a period (both gaps, the middle of each edge of both phases, inside each phase less one) while the section runs, and the row pd_sweep_restarts runs it at ss at a 1 and a 5 ns step; every run finished, and the register let go after every release and cleared at every assertion. The sweep runs on the whole section, because ota_bias and ota_logic are not yet cells of their own. The abort itself was not reproduced on this machine (doc/ota.rst, section 3.6), so its deck stands in tests/cases as a case that must finish, not as a listed miss.
+     - Covered on the schematic, with one part not reproduced. The cycled case of the startup bench asserts pd at 7.000 us, in the gap after phi2, at tt, ff and ss in every sign-off. The pd_sweep bench (``benches/pd_sweep.sp``) asserts pd at eight instants of a period (both gaps, the middle of every edge of both phases, and inside each phase) while the section runs, and the row pd_sweep_restarts runs it at ss at a 1 and a 5 ns step. Every run finished, and the register let go after every release and cleared at every assertion. The sweep runs on the whole section, because ota_bias and ota_logic are not yet cells of their own. The abort itself was not reproduced on this machine (doc/ota.rst, section 3.6), so its deck stands in tests/cases as a case that must finish, not as a listed miss.
    * - D1
      - high
      - The first budget table left out the fault copies, the register bench and the noise bench's second run.
      - Every item in the table, about 210 CPU-minutes at a 5 ns step (sections 4.6, 7.2, 8).
-     - Not covered here. The register bench costs 15 runs of 40 us of the register alone and the pd sweep two runs of 33 us of the section; their CPU times are given in doc/ota.rst, section 4. The per-bench CPU table belongs to the work on sign-off time.
+     - Not covered here. The register bench costs 15 runs of 40 us of the register alone and the pd sweep two runs of 33 us of the section. Their CPU times are given in doc/ota.rst, section 4. The per-bench CPU table belongs to the work on sign-off time.
    * - D3
      - medium
      - coefficient_error moved from 0.35 at 5 ns to 0.18 at 10 ns.
      - A step convergence run decides each bench's step before any record is cut (section 8).
-     - Not covered here; the step convergence table belongs to the work on sign-off time.
+     - Not covered here. The step convergence table belongs to the work on sign-off time.
    * - D5
      - low
      - 64 correlated noise samples give the rms a relative sigma of 13.7 %.
      - 128 samples about the mean of a held dc input, with the confidence band printed (sections 7.2, 8).
-     - Not covered; the noise bench does not exist yet.
+     - Not covered. The noise bench does not exist yet.
 
 8. Hand arithmetic
 ==================

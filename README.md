@@ -47,7 +47,10 @@ design's transmission gate into `schematics/ota.spice` and
 `schematics/allpass_section.spice`. The OTA and the section have no
 layout yet, so `signoff run` judges their rows on these netlists (the
 ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
---schematic --corner ss` runs one bench while sizing. doc/ota.rst
+--schematic --corner ss` runs one bench while sizing. `signoff/corners.toml`
+includes that configuration and adds the fs and sf corners for such
+by-hand runs, and CI never runs it. The register bench sweeps tt, ff, ss, fs
+and sf at -40, 27 and 85 C by itself within the sign-off. doc/ota.rst
 describes the circuit and gives its figures by corner, and
 doc/response.rst gives the section's response, distortion and
 coefficient by corner, with the time of a whole sign-off on two cores.
