@@ -225,14 +225,15 @@ def spoiled_pd(level):
 
 
 def early_assertion(time, vectors):
-    vectors["v(pd)"] = np.where((time > 2.0) & (time < 2.2), VDD, vectors["v(pd)"])
+    """pd asserted near 7 us, before the rise expected after the release at 6.005 us."""
+    vectors["v(pd)"] = np.where((time >= 7.0) & (time < 10.4), VDD, vectors["v(pd)"])
 
 
 REFUSALS = {
     "never released":   ({"spoil": spoiled_pd(VDD)}, "never released"),
     "not asserted":     ({"spoil": spoiled_pd(0.0)}, "not asserted"),
     "short record":     ({"end": 38.0}, "record ends"),
-    "early assertion":  ({"spoil": early_assertion}, "asserted again"),
+    "early assertion":  ({"spoil": early_assertion}, "asserted again at 6.9950 us"),
     "missing vector":   ({"names": ("v(pd)", "v(phi1)", "v(q2)")}, "no vector v(phi2)"),
     "q2 starts high":   ({"spoil": lambda time, vectors: vectors["v(q2)"].__setitem__(0, VDD)}, "q2 starts high"),
     "phi1 starts high": ({"spoil": lambda time, vectors: vectors["v(phi1)"].__setitem__(0, VDD)}, "phi1 starts high"),
@@ -245,6 +246,12 @@ def test_record_refusals(tmp_path, name):
     path = write_record(tmp_path / "register.txt", **options)
     with pytest.raises(MeasureError, match=re.escape(words)):
         register.measure_record(path)
+
+
+@pytest.mark.parametrize("count", [7, 9])
+def test_release_count_held(tmp_path, count):
+    with pytest.raises(MeasureError, match=f"released 8 times, expected {count}"):
+        register.measure_record(write_record(tmp_path / "register.txt"), count)
 
 
 def test_missing_and_garbled_records(tmp_path):

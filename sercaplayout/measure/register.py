@@ -4,9 +4,9 @@
 
 import argparse
 import os
-from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,7 +20,6 @@ TEMPERATURES = (-40.0, 27.0, 85.0)
 VECTORS      = ("v(pd)", "v(phi1)", "v(phi2)", "v(q2)")
 RECORD       = "register.txt"
 DECK         = "benches/register.sp"
-FILES        = ("header.spice", "cells.spice", "stimulus.spice")
 
 PERIOD_US    = 1.0
 EDGE_US      = 0.001
@@ -126,7 +125,7 @@ def expected_rise(release_us, phi1_rises, phi1_falls, phi2_rises):
     return edges[1] if len(edges) > 1 else None
 
 
-def measure_record(path):
+def measure_record(path, count=len(RELEASES)):
     """Per release: its instant, the expected and the actual rise of q2, both delays and the verdict."""
     names, data = spiceout.read_wrdata(path)
     pd, phi1, phi2, q2 = (spiceout.column(names, data, name, path) for name in VECTORS)
@@ -145,6 +144,8 @@ def measure_record(path):
     q2_rises, q2_falls = crossings(time, q2, half, True), crossings(time, q2, half, False)
     if not len(releases):
         raise MeasureError(f"{name}: pd is never released")
+    if len(releases) != count:
+        raise MeasureError(f"{name}: pd is released {len(releases)} times, expected {count}")
     if phi1[0] > half:
         raise MeasureError(f"{name}: phi1 starts high")
     if q2[0] > half:
