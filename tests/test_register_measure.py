@@ -161,8 +161,8 @@ def test_rise_window_edges(tmp_path, offset, failed):
 
 
 def test_rise_led_by_the_complement_counted_at_its_edge(tmp_path):
-    """q2 crossing half VDD 0.2 ps before phi2 does, as it did at ff when phi2_b led by 0.5 ns."""
-    results = with_rise(tmp_path, 5, HAND[5][1] - EDGE / 2 - 2e-7)
+    """q2 crossing half VDD 62 ps before phi2 does, as it did at ff and 85 C when phi2_b led by 0.5 ns."""
+    results = with_rise(tmp_path, 5, HAND[5][1] - EDGE / 2 - 62e-6)
     assert results[5]["rise_us"] < HAND[5][1]
     assert not results[5]["failed"] and results[5]["delay"] == 3
 
