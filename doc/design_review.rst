@@ -345,7 +345,7 @@ covering run.
      - high
      - The register alone (four latches, the pd inverter, 20 fF on q2) never let go at fs and 27 C or at ss and 85 C, and the startup bench read 25 us at ss and 85 C. When phi1 rose, the third latch's input gate pulled the second latch's output, which was also its storage node, down through its own feedback gate.
      - Each latch keeps its output out of its storage loop, and its keeper is clocked off while the input gate conducts. A register bench drives the register alone at the five process corners and three temperatures (section 4.6).
-     - Covered on the schematic. The register bench (``benches/register.sp``, ``sercaplayout.measure.register``) runs eight releases a transient, both gaps, early, inside and late in each phase, with the complementary phases skewed by 0.5 ns either way, at tt, ff, ss, fs and sf at -40, 27 and 85 C. The row register_releases holds its count of releases that came late, early or never at 0. On the first latch the bench counted 6 of 120 (3 of 8 at fs and 27 C and at ss and 85 C, none elsewhere), and on the present latch 0 of 120 at a 5 ns step and at a 1 ns step (doc/ota.rst, sections 1.6 and 3.5). The startup bench gives 3.98 us at ss and 85 C and at fs and 85 C.
+     - Covered on the schematic. The register bench (``benches/register.sp``, ``sercaplayout.measure.register``) runs eight releases a transient, both gaps, early, inside and late in each phase, with the complementary phases skewed by 0.5 ns either way, at tt, ff, ss, fs and sf at -40, 27 and 85 C. The row register_releases holds its count of releases that came late, early or never at 0. On the first latch the bench counted 6 of 120 (3 of 8 at fs and 27 C and at ss and 85 C, none elsewhere), and on the present latch 0 of 120 at a 5 ns step and at a 1 ns step (doc/ota.rst, sections 1.6 and 3.5). The planted fault register_fight restores the first latch, and the row must catch it in every sign-off. The startup bench gives 3.98 us at ss and 85 C and at fs and 85 C.
    * - D2
      - medium
      - fs and sf as corners of the section's configuration would judge every locked row at five corners and cost 148 to 210 CPU-minutes.
