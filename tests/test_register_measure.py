@@ -145,6 +145,19 @@ def test_rise_one_period_late_fails(tmp_path):
     assert not any(result["failed"] for result in results[1:])
 
 
+@pytest.mark.parametrize("late", [0, 1])
+def test_late_release_found_in_either_order(tmp_path, late):
+    """Of the first two releases, the one whose q2 comes a period late is named, whichever it is."""
+    rises = [edge + LATE for _, edge, _ in HAND]
+    rises[late] += 1.0
+    results = register.measure_record(write_record(tmp_path / "register.txt", rises))
+    assert [result["failed"] for result in results[:2]] == [index == late for index in range(2)]
+    assert [result["delay"] for result in results[:2]] == [3 if index == late else 2 for index in range(2)]
+    figures, lines = register.summarise({"tt_27C": results})
+    assert figures["failed_releases"] == 1
+    assert lines[1].count("FAILED") == 1 and f"{results[late]['release_us']:.3f}:3(2) FAILED" in lines[1]
+
+
 def test_rise_that_never_comes_fails(tmp_path):
     results = with_rise(tmp_path, 4, None)
     assert results[4]["failed"] and results[4]["delay"] is None
