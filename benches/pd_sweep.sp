@@ -1,12 +1,12 @@
 * pd_sweep.sp  pd asserted at eight instants of a period while the section runs
 * The section runs with a 0.2 V differential input held at VCMO. pd falls
-* at 1 us and every 4 us after, early in a period, and is asserted 2 us
-* later at one of eight instants: the gap before phi1, the middle of the
-* rise of phi1, inside phi1, the middle of its fall, the gap after it, and
-* the same three points of phi2 less its inside, then the middle of the
-* fall of phi2. Every run must finish, and the register must let go after
+* at 1 us and every 4 us after, early in a period, and is asserted about
+* 2 us later at one of eight instants of the period: the gap before phi1,
+* the middle of the rise of phi1, inside phi1, the middle of its fall, the
+* gap after it, the middle of the rise of phi2, inside phi2 and the middle
+* of its fall. Every run must finish, and the register must let go after
 * every release and clear at every assertion. maxstep is the maximum time
-* step, set by the row.
+* step, which the row sets.
 
 .param maxstep=5n
 .csparam maxstep={maxstep}
