@@ -2,8 +2,8 @@
 * sercaplayout.measure.register writes header.spice (the models of one
 * process corner and temperature), cells.spice (the netlist that signoff
 * gives) and stimulus.spice (the phases and pd) beside this deck, and runs
-* it once at every corner and temperature. pd is asserted for about one
-* period before each release, and the releases lie five periods apart.
+* it once at every corner and temperature. pd is asserted for 0.7 to 1.7
+* periods before each release, and the releases lie five periods apart.
 
 .include header.spice
 .include cells.spice
