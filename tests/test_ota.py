@@ -4,8 +4,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -91,17 +89,12 @@ def test_gain_against_gm_times_output_resistance(operating_point):
 
 def test_pd_at_a_period_boundary_runs_through(tmp_path):
     """The run that the review saw abort at ss finishes, and pd_b and the register follow pd."""
-    deck = CASES / "startup_abort" / "pd_at_period_boundary.sp"
-    shutil.copy(deck, tmp_path / deck.name)
-    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit_text())
-    (tmp_path / "corner.inc").write_text(corner_include("ss", "wcs"))
-    (tmp_path / "dut.spice").write_text(built(BUILD / "spice" / "allpass_section.spice").read_text())
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=ngspice.TIMEOUT)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    files = {"corner.inc": corner_include("ss", "wcs"),
+             "dut.spice": built(BUILD / "spice" / "allpass_section.spice").read_text()}
+    output = ngspice.execute(CASES / "startup_abort" / "pd_at_period_boundary.sp", tmp_path, files)
 
     # The operating point with pd asserted needs source stepping; that warning alone is no failure.
-    spiceout.read_figures(run.stdout + run.stderr, [])
+    spiceout.read_figures(output, [])
     names, data = spiceout.read_wrdata(tmp_path / "pd_boundary.txt")
     time = data[:, 0] * 1e6
     pd_b, q2 = (spiceout.column(names, data, name, "record") for name in ("v(xdut.xota.pd_b)", "v(xdut.xota.q2)"))

@@ -70,6 +70,11 @@ def parse_figures(text, expected):
 
 def run(deck, run_dir, files, expected, timeout=TIMEOUT):
     """Run one deck in its own folder with extra files; return its figures."""
+    return parse_figures(execute(deck, run_dir, files, timeout), expected)
+
+
+def execute(deck, run_dir, files, timeout=TIMEOUT):
+    """Run one deck in its own folder with extra files; return its output, unread."""
     binary = shutil.which(os.environ.get("NGSPICE", "ngspice"))
     if binary is None:
         raise SimulationError("ngspice is not on PATH")
@@ -91,4 +96,4 @@ def run(deck, run_dir, files, expected, timeout=TIMEOUT):
     (run_dir / "ngspice.out").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {deck}; see {run_dir / 'ngspice.out'}")
-    return parse_figures(output, expected)
+    return output
