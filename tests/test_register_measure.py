@@ -424,3 +424,14 @@ def test_sweep_missing_and_garbled_records(tmp_path):
     (tmp_path / "pd_sweep.txt").write_text("time v(pd) v(xdut.xota.q2)\n0 1.2 0\n1e-9 1.2\n")
     result = finish({"run": start_module("sercaplayout.measure.pdsweep", env={"SIGNOFF_DIR": str(tmp_path)})})["run"]
     assert_refused(result, "2 fields, expected 3")
+
+
+def test_sweep_deck_and_its_post_agree():
+    """The post's end and count of assertions are those of the deck, as the configuration gives them."""
+    deck = (ROOT / "benches" / "pd_sweep.sp").read_text()
+    post = re.search(r'post += "(.*measure\.pdsweep.*)"', (ROOT / "signoff" / "allpass.toml").read_text())[1]
+    end = float(re.search(r"--end-us (\S+)", post)[1])
+    count = int(re.search(r"--assertions (\S+)", post)[1])
+    assert re.search(rf"^tran 1n {end:g}u 0 \$&maxstep$", deck, re.M)
+    rises = re.findall(r"(\S+)u 0 +\S+u \{vdd\}", deck)
+    assert len(rises) == count
