@@ -12,8 +12,8 @@ from sercaplayout.measure import spiceout
 from sercaplayout.measure.register import crossings
 from sercaplayout.measure.spiceout import MeasureError
 
-RECORD   = "pd_sweep.txt"
-CLEAR_US = 0.1      # q2 must be low this long after an assertion
+RECORD    = "pd_sweep.txt"
+CLEAR_US  = 0.1     # q2 must be low this long after an assertion
 END_SLACK = 1e-3    # us
 
 
