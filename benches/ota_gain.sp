@@ -2,9 +2,12 @@
 * Every latch of the register is held released and the switched-capacitor
 * CMFB is replaced by its ideal equivalent, a unit level shift from the
 * output common mode to the sink control node, so that the dc and ac runs
-* have a defined common mode. A dc sweep of the differential input finds
-* the offsets that set the outputs apart to 0.45 and 0.75 V; the gain is
-* taken by ac at each of the three operating points.
+* have a defined common mode. A coarse dc sweep of the differential input,
+* wide enough for the OTA's offset under mismatch, finds where the outputs
+* cross; a fine sweep about that input finds the inputs that set them
+* equal (the 0.60 V point, whose input is the OTA's offset) and 0.3 V
+* apart (0.45 and 0.75 V). The gain is taken by ac at each of the three
+* operating points.
 
 .param vin=0 cload=2p
 
@@ -36,12 +39,19 @@ XDUT inp inn outp outn vcmo vcmo vcmi vcmo phi1 phi1_b phi2 phi2_b pd ph1 ph1_b 
 .control
 set num_threads=1
 
-* input offsets that set the outputs apart
-dc Vdp -2m 2m 10u
+* inputs that balance the outputs and set them apart
+dc Vdp -40m 40m 0.5m
+let vod = v(outp) - v(outn)
+meas dc crossing when vod=0
+let fine_lo = crossing - 1m
+let fine_hi = crossing + 1m
+dc Vdp $&fine_lo $&fine_hi 5u
 let vod = v(outp) - v(outn)
 meas dc offset_0v45 when vod=-0.3
+meas dc offset_0v60 when vod=0
 meas dc offset_0v75 when vod=0.3
 set offset_0v45 = "$&offset_0v45"
+set offset_0v60 = "$&offset_0v60"
 set offset_0v75 = "$&offset_0v75"
 
 * open-loop dc gain at each output level
@@ -61,7 +71,7 @@ show all : ids gm gds vds vdss
 ac dec 20 1 1e9
 let gain = db(v(outp) - v(outn))
 meas ac gain_0v75 find gain at=1
-alterparam vin=0
+alterparam vin=$offset_0v60
 reset
 op
 echo "---- show 0v60"

@@ -183,10 +183,13 @@ def point(vds, vdss=0.3, gm=4e-5, gds=1e-6):
     return {"ids": 2e-6, "gm": gm, "gds": gds, "vds": vds, "vdss": vdss}
 
 
-def gain_log(gains=(52.0, 55.0, 58.0), levels=None):
-    """A gain deck's log: per level a gain line and a show section of the boosters and one mirror device."""
+def gain_log(gains=(52.0, 55.0, 58.0), levels=None, offsets=(-0.17e-3, 0.0, 0.17e-3)):
+    """A gain deck's log: the balancing inputs, and per level a gain line and a show section of the boosters
+    and one mirror device."""
     levels = levels or {label: {booster: point(0.5) for booster in BOOSTERS} for label in otagain.LEVELS}
     text = "Circuit: * gain bench\n"
+    for label, offset in zip(otagain.LEVELS, offsets):
+        text += f"offset_{label}            =  {offset:.6e}\n"
     for (label, devices), gain in zip(levels.items(), gains):
         text += f"No. of Data Rows : 1\ngain_{label} = {gain:.6e}\n"
         text += show_section(label, {**devices, "xdut.xota.xmt": point(0.4)})
@@ -744,7 +747,7 @@ def test_least_gain_level_and_gmgds(gains, worst, first_gds, second_gds):
     figures, lines = otagain.measure(gain_log(gains, levels), BOOSTERS)
     assert figures["gain_min_db"] == 52.0
     assert figures["gain_max_db"] == 58.0
-    assert lines[0].startswith(f"least gain at {otagain.LEVELS[worst]:.2f} V output")
+    assert lines[1].startswith(f"least gain at {otagain.LEVELS[worst]:.2f} V output")
     assert figures["booster_gmgds_min"] == pytest.approx(4e-5 / max(first_gds, second_gds))
 
 
@@ -781,7 +784,24 @@ def test_gain_printed(tmp_path):
                                           env={"SIGNOFF_DIR": str(log.parent)})})["gain"]
     assert result.returncode == 0, result.stderr
     assert only_figures_hold_equals(result.stdout)
-    assert list(printed(result.stdout)) == ["gain_min_db", "gain_max_db", "booster_gmgds_min", "booster_margin_mv_min"]
+    assert list(printed(result.stdout)) == ["gain_min_db", "gain_max_db", "booster_gmgds_min", "booster_margin_mv_min",
+                                            "offset_mv"]
+
+
+def test_offset_record():
+    """An OTA with 3.2 mV of offset: outputs balance at -3.2 mV and lie 0.3 V apart 0.17 mV either side."""
+    offsets = (-3.37e-3, -3.2e-3, -3.03e-3)
+    figures, lines = otagain.measure(gain_log(offsets=offsets), BOOSTERS)
+    assert figures["offset_mv"] == pytest.approx(-3.2)
+    assert lines[0] == "offset: -3.2000 mV at balanced outputs"
+    assert figures["gain_min_db"] == 52.0
+
+
+@pytest.mark.parametrize("offsets", [(-0.1e-3, -0.2e-3, 0.1e-3), (-0.1e-3, 0.2e-3, 0.1e-3),
+                                     (0.17e-3, 0.0, -0.17e-3), (0.0, 0.0, 0.17e-3)])
+def test_balancing_inputs_out_of_order(offsets):
+    with pytest.raises(MeasureError, match="not rising with the output"):
+        otagain.measure(gain_log(offsets=offsets), BOOSTERS)
 
 
 def without_booster(label):
@@ -797,6 +817,8 @@ GAIN_REFUSALS = {
     "missing section": (GAIN_TEXT.replace("---- show 0v60", "---- show 0v66"),   "no '---- show 0v60'"),
     "missing gain":    (GAIN_TEXT.replace("gain_0v75 = ", "gain_0v57 = "),       "gain_0v75"),
     "garbled gain":    (GAIN_TEXT.replace("gain_0v60 = 5.5", "gain_0v60 = 5x5"), "gain_0v60"),
+    "missing offset":  (GAIN_TEXT.replace("offset_0v60 ", "offset_0v66 "),       "offset_0v60"),
+    "garbled offset":  (re.sub(r"offset_0v45( +)=  -", r"offset_0v45\1=  --", GAIN_TEXT), "offset_0v45"),
     "missing vdss":    (re.sub(r"\n +vdss .*", "", GAIN_TEXT),                   "has no vdss"),
     "negative gds":    (GAIN_TEXT.replace("1e-06", "-1e-06"),                    "not positive"),
     "zero vdss":       (gain_log(levels={label: {BOOSTERS[0]: point(0.5, vdss=0.0), BOOSTERS[1]: point(0.5)}

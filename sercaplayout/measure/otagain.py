@@ -34,6 +34,16 @@ def measure(text, boosters):
     if not boosters or not all(boosters) or len(set(boosters)) != len(boosters):
         raise MeasureError(f"boosters must be distinct instance paths, not {', '.join(boosters) or 'none'}")
     gains = spiceout.read_figures(text, [f"gain_{label}" for label in LEVELS])
+    offsets = spiceout.read_figures(text, [f"offset_{label}" for label in LEVELS])
+
+    # Balancing inputs in the order of the output levels
+    order = sorted(LEVELS, key=LEVELS.get)
+    inputs = [offsets[f"offset_{label}"] for label in order]
+    if not all(low < high for low, high in zip(inputs, inputs[1:])):
+        raise MeasureError("the inputs that set the outputs to "
+                           + ", ".join(f"{LEVELS[label]:.2f} V" for label in order)
+                           + " are " + ", ".join(f"{value * 1e3:.6g} mV" for value in inputs)
+                           + ", not rising with the output")
     sections = spiceout.read_show_sections(text)
     points = {}
     for label in LEVELS:
@@ -43,7 +53,8 @@ def measure(text, boosters):
 
     # Level of least gain
     worst = min(LEVELS, key=lambda label: gains[f"gain_{label}"])
-    lines = [f"least gain at {LEVELS[worst]:.2f} V output: {gains[f'gain_{worst}']:.2f} dB",
+    lines = [f"offset: {offsets['offset_0v60'] * 1e3:.4f} mV at balanced outputs",
+             f"least gain at {LEVELS[worst]:.2f} V output: {gains[f'gain_{worst}']:.2f} dB",
              f"boosters at {LEVELS[worst]:.2f} V output"]
     width = max(len(booster) for booster in boosters)
     for booster, point in points[worst].items():
@@ -60,6 +71,7 @@ def measure(text, boosters):
         "gain_max_db":           max(gains.values()),
         "booster_gmgds_min":     min(point["gmgds"] for point in points[worst].values()),
         "booster_margin_mv_min": points[label][booster]["margin"] * 1e3,
+        "offset_mv":             offsets["offset_0v60"] * 1e3,
     }
     return figures, lines
 

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------
+# test_mismatch.py  Netlist copies with mismatch in one group only
+# ----------------------------------------------------------------------
+
+import pytest
+from conftest import BUILD, CASES, built
+
+from sercaplayout import mismatch
+from sercaplayout.mismatch import MismatchError
+
+SMALL = (CASES / "mismatch" / "small.spice").read_text()
+
+
+def switched_off(text):
+    """Instance names of the lines that end in mm_ok=0."""
+    return sorted(line.split()[0] for line in text.splitlines() if line.endswith(" mm_ok=0"))
+
+
+# ----------------------------------------------------------------------
+# Kinds and groups
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("keep, off", [("mos", ["XCa", "XRa"]), ("cap", ["XMa", "XMn", "XMp", "XRa"])])
+def test_kinds(keep, off):
+    text = mismatch.limit(SMALL, keep)
+    assert switched_off(text) == off
+    assert len(text.splitlines()) == len(SMALL.splitlines())
+
+
+def test_group_keeps_its_devices_only():
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    text = mismatch.limit(netlist, "pair")
+    kept = [line.split()[0] for line in text.splitlines()
+            if any(model in line.split() for model in mismatch.KIT) and not line.endswith("mm_ok=0")]
+    assert kept == ["XMin_p", "XMin_n"]
+
+
+def test_group_with_a_whole_subcircuit():
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    text = mismatch.limit(netlist, "cmfb")
+    kept = {line.split()[0] for line in text.splitlines()
+            if any(model in line.split() for model in mismatch.KIT) and not line.endswith("mm_ok=0")}
+    assert kept == {"XCc_p", "XCc_n", "XCs_p", "XCs_n", "XMn", "XMp"}
+
+
+# ----------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, keep, words", [
+    (SMALL,                                         "nokind", "no group 'nokind'"),
+    (SMALL,                                         "pair",   "no XMin_n, XMin_p in subcircuit ota"),
+    (SMALL.replace("ng=1 m=6", "ng=1 mm_ok=1"),     "mos",    "XMa already sets mm_ok"),
+    (SMALL.replace(" m=6", "\n+ m=6"),              "mos",    "continuation lines"),
+    (SMALL.replace("sg13_lv_pmos", "rppd sg13_lv_pmos"), "mos", "names two kit devices"),
+    ("* empty\n",                                   "cap",    "no device of group cap"),
+])
+def test_refusals(text, keep, words):
+    with pytest.raises(MismatchError, match=words):
+        mismatch.limit(text, keep)
+
+
+def test_command_rewrites_in_place_or_not_at_all(tmp_path):
+    good, bad = tmp_path / "good.spice", tmp_path / "bad.spice"
+    good.write_text(SMALL)
+    bad.write_text(SMALL.replace(" m=6", "\n+ m=6"))
+    assert mismatch.main(["--keep", "mos", str(good), str(bad)]) == 1
+    assert good.read_text() == SMALL
+    assert mismatch.main(["--keep", "mos", str(good)]) == 0
+    assert switched_off(good.read_text()) == ["XCa", "XRa"]
+    assert mismatch.main(["--keep", "mos", str(tmp_path / "absent.spice")]) == 1
