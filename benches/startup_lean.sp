@@ -8,6 +8,11 @@
 * read instants. Rows with samples = N run this case under mismatch.
 
 .param vcm=0.65 vheld=0.2 release=2.495u
+
+* a 1 TOhm shunt on every node lets the power-down operating point converge
+* in mismatch samples where every fallback of the solver fails without it
+.option rshunt=1e12
+
 VDD  vdd  0 {vdd}
 VCMI vcmi 0 0.4
 VCMO vcmo 0 0.6
