@@ -372,7 +372,53 @@ covering run.
      - 128 samples about the mean of a held dc input, with the confidence band printed (sections 7.2, 8).
      - Not covered. The noise bench does not exist yet.
 
-8. Hand arithmetic
+8. Review of start-up under mismatch
+===================================
+
+Review runs with six fixed-seed mismatch samples gave start-up times up
+to 5.98 us at tt, ff and ss, against 3.98 us without mismatch, and a
+fitted k sigma of 0.00043 at tt. The plan gained a paragraph on the OTA's
+offset (its section 4.5) and an mc bench that judges start-up, and one
+reviewer who had no part in it raised findings E1 to E5. The offset study
+of doc/ota.rst, section 3.8, covers E1, E3, E5 and the study part of E2;
+the remedy of E2 and the 500-sample figure of E4 belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covering test or run, and status
+   * - E1
+     - high
+     - The output offset was first given as 4.6 Vos; Ch carries the summing node's offset into the held output and Cn samples it, so the gains are 6.4 (end of phi2) and 7.4 (end of phi1).
+     - Gains of 6.4 and 7.4 in section 4.5; the phi1 swing shift named for the THD row.
+     - Covered on the schematic. A source of -8 to 8 mV in series with the OTA's input gave output offsets with slopes of 6.43 and 7.44 (doc/ota.rst, section 3.8.3). The hand estimate of the OTA's offset, 4.65 mV, lies within 1.3 times of the 40-sample Monte Carlo, 3.60 mV (section 3.8.2). The phi1 shift of the THD swing was worked by hand, not run (section 3.8.5).
+   * - E2
+     - high
+     - A true settle within 5 us needs Vos of about 3 mV or less, where the kit's matching gives 2.6 mV of sigma today.
+     - An auxiliary pair nulled during the reset heads the remedies, with larger sinks and more pair current as the others; the chosen one is reviewed before it is built.
+     - Study covered, remedy open. The measured sigma(Vos) is 3.60 mV at tt (sinks 3.98, boosters 1.85, pair 0.84, sources 0.77 mV, each alone), more than the 2.6 mV of the review, which left out the sinks' gm ratio and the boosters. The offset limit is 4.0 mV, not 3 mV, and sigma(Vos) must lie below 1.08 mV. The auxiliary pair is chosen with its sizes (section 3.8.7). Building it, its review, and the 40-sample runs after it belong to the offset remedy issue.
+   * - E3
+     - high
+     - The mc bench judged start-up at tt only, where the worst sample was at ss, and the budget left out the pd interval.
+     - A lean start-up case (2 us of pd, then 8 us) at tt, ff and ss.
+     - Covered on the schematic. The lean case is the bench startup_lean, and the row startup_mismatch runs it with 40 samples at tt, ff and ss in every sign-off (about 3,000 s of CPU, 996 s measured at tt). It is listed in signoff/pending as unmet until the remedy lands. The mc bench itself does not exist yet.
+   * - E4
+     - medium
+     - 20, 40 and 500 samples were named in three places, and 20 passing samples bound the failure fraction only to 14 %.
+     - A yield goal (every sample of 40, and 99.7 % of 500), an offset limit, and sigma(Vos) below that limit over 3 and 1.23.
+     - Goal and limit stated (doc/ota.rst, section 3.8.4). ``make mc500`` does not exist yet, so the 40-sample figure has not been set against it.
+   * - E5
+     - medium
+     - The coefficient's spread does not come from the offset; capacitor mismatch alone gives about 1.6e-4, so the rest needs a gain spread of several dB.
+     - Capacitor-only and MOS-only runs split the spread, with the booster gain as the first suspect.
+     - Covered on the schematic. The split runs of 20 samples at tt gave sigma(k) of 0.000372 with capacitor mismatch only and 0.000028 with MOS mismatch only (section 3.8.6). The booster gain is not the source. The schematic draws each capacitor group of m units as one instance, with the mismatch of a single unit, which is sqrt(m) times the spread of independent units; the review's 1.6e-4 is the figure for independent units.
+
+9. Hand arithmetic
 ==================
 
 The numbers below were worked by hand in a scratch Python session from the

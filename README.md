@@ -50,7 +50,13 @@ ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
 --schematic --corner ss` runs one bench while sizing. `signoff/corners.toml`
 includes that configuration and adds the fs and sf corners for such
 by-hand runs, and CI never runs it. The register bench sweeps tt, ff, ss, fs
-and sf at -40, 27 and 85 C by itself within the sign-off. doc/ota.rst
+and sf at -40, 27 and 85 C by itself within the sign-off. Rows with
+`samples` run under the kit's mismatch models with fixed seeds, and
+`signoff sim ... --samples N` does the same by hand. For a split Monte
+Carlo, `python -m sercaplayout.mismatch --keep GROUP` rewrites the
+netlists of a study copy of the project so that only one group of
+devices (MOS, capacitors, or a device group of the OTA) draws mismatch,
+and `signoff sim` runs in that copy (doc/ota.rst, section 3.8). doc/ota.rst
 describes the circuit and gives its figures by corner, and
 doc/response.rst gives the section's response, distortion and
 coefficient by corner, with the time of a whole sign-off on two cores.
@@ -76,7 +82,7 @@ when the last line of `signoff run signoff/allpass.toml` reads
 
 | path | content |
 |---|---|
-| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `rules.py`, `cells.py`, `coefficients.py`, `floorplan.py`, `schematic.py`, `cli.py` |
+| `sercaplayout/` | the library: `tech.py`, `layout.py`, `spice.py`, `pins.py`, `leaves/`, `primitives/`, `measure/`, `rules.py`, `cells.py`, `coefficients.py`, `floorplan.py`, `schematic.py`, `mismatch.py`, `cli.py` |
 | `schematics/` | hand-written SPICE of the OTA (with its bias, CMFB, reset register and power-down) and of the section, with the design's sizes in double braces |
 | `benches/` | ngspice decks of the primitives' characterisation and of the OTA and section benches under `signoff` |
 | `designs/` | design parameter files |
