@@ -101,6 +101,23 @@ def test_small_decay_at_the_pole_is_exact():
     assert startuplean.steady_differential(reads, 1e-4, K) == pytest.approx(0.2, abs=1e-12)
 
 
+@pytest.mark.parametrize("ratio, converges", [(0.94, True), (0.96, False)])
+def test_ratio_edge(ratio, converges):
+    reads = [0.1 - 0.01 * ratio ** n for n in range(3)]
+    limit = startuplean.steady_differential(reads, 1e-6, K)
+    assert (limit == pytest.approx(0.1, abs=1e-12)) if converges else (limit is None)
+
+
+@pytest.mark.parametrize("step_mv, moves", [(0.9, False), (1.1, True)])
+def test_input_held_within_a_millivolt(tmp_path, step_mv, moves):
+    path = write_lean(tmp_path, 1e-3, input_step=step_mv * 1e-3)
+    if moves:
+        with pytest.raises(MeasureError, match="input moves"):
+            startuplean.measure(path)
+    else:
+        startuplean.measure(path)
+
+
 @pytest.mark.parametrize("reads", [[0.1, 0.2, 0.4], [0.1, 0.2, 0.1], [0.1, 0.12, 0.139]])
 def test_reads_that_do_not_converge(reads):
     assert startuplean.steady_differential(reads, 1e-6, K) is None
