@@ -373,7 +373,7 @@ covering run.
      - Not covered. The noise bench does not exist yet.
 
 8. Review of start-up under mismatch
-===================================
+====================================
 
 Review runs with six fixed-seed mismatch samples gave start-up times up
 to 5.98 us at tt, ff and ss, against 3.98 us without mismatch, and a
