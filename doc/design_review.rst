@@ -418,8 +418,84 @@ the remedy of E2 and the 500-sample figure of E4 belong to later work.
      - Capacitor-only and MOS-only runs split the spread, with the booster gain as the first suspect.
      - Covered on the schematic. The split runs of 20 samples at tt gave sigma(k) of 0.000372 with capacitor mismatch only and 0.000028 with MOS mismatch only (section 3.8.6). The booster gain is not the source. The schematic draws each capacitor group of m units as one instance, with the mismatch of a single unit, which is sqrt(m) times the spread of independent units; the review's 1.6e-4 is the figure for independent units.
 
-9. Hand arithmetic
-==================
+9. Review of the offset nulling
+===============================
+
+The remedy chosen by the offset study, an auxiliary pair nulled during the
+reset, changes the OTA and the reset register, so its plan (doc/ota.rst,
+section 1.7, as first written) was put to one reviewer who had no part in
+it, with the requirements of the offset remedy issue. The reviewer ran
+probes of the plan's netlist, including a 40-sample start-up run at tt,
+and raised findings N1 to N8. The fixes below went into the design before
+it was committed, and the plan's section now describes the design as
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and status
+   * - N1
+     - high
+     - In the 40-sample run of startup_lean at tt, sample 34 aborted at 4.0107 us, the phi1 edge at which the hold closes and the phases resume ("timestep too small", node pd_b). The power-down operating point failed at ss and -40 C, and in four of 40 samples at ss and in the response and startup benches at tt in a first sign-off run of the plan.
+     - The new latch X0 took pd_b, the bias's power-down complement, through its input gate, which is open at the operating point and switches at every phi1 edge. The register now makes its own complement of pd (XI0), and pd_b drives only the bias's switches.
+     - The five aborted runs (tt sample 34, ss samples 4, 11, 18 and 27) ran through by hand with the fix, and the 40-sample runs at tt, ff and ss of doc/ota.rst, section 3.9, gave a value in every sample.
+   * - N2
+     - medium
+     - ota_settling grew from 301, 277 and 324 ns to 324, 301 and 349 ns (tt, ff, ss), because the pair's tail took 2.5 uA from each cascode branch. The issue allows no row to get weaker.
+     - A half-unit pmos source (2/0.5 um, 2.5 uA) on each cascode source supplies the pair's tail current, so the cascodes keep their current. The supply rises by 5 uA instead.
+     - The rows before and after the remedy are tabled in doc/ota.rst, section 3.9.
+   * - N3
+     - medium
+     - The hold time came from a probe without an offset, whose gates were equal, so it said nothing about the differential drift. With an 8 mV source, no shunt and gmin of 1e-16, the stored difference decays by 3.3 uV/us at ff and 85 C, from the gate current of the pair, which the models draw and which depends on the gate voltage.
+     - The hold time is restated from runs with a stored correction and no shunt, as the time constant of the correction's decay (doc/ota.rst, section 1.7). A thick-oxide pair was rejected, because sg13_hv_nmos needs 0.57 V between gate and source at 2.5 uA at ff and 85 C, which leaves 0.07 V for the tail. The storage capacitors stay at 0.5 pF.
+     - Runs of the lean case without a shunt at ff and 85 C and at tt and 27 C (section 1.7). The limit that a run's length puts on the offset is a datasheet figure, not a row.
+   * - N4
+     - medium
+     - In running, the output common mode fell by 5 to 6 mV (0.595 V at tt), because the sinks at the reference level still carried 30 uA where 27.5 uA were needed, and the CMFB is proportional.
+     - Fixed by the half-unit sources of N2: the sinks again carry what the reference sets.
+     - The common mode of the lean case at the end of the record, section 3.9.
+   * - N5
+     - low
+     - The plan gave no range. At ss and -40 C a 15 mV offset with a 0.3 V held input was still being nulled at the end of the interval, and the gate-to-input ratio there is 5.7, not 4.2.
+     - The range (about 15 mV, the pair's 5 uA over the input pair's gm, about four sigma) and the slowest nulling are stated in section 1.7.
+     - The runs at ss and -40 C with 15 mV of either sign (section 1.7).
+   * - N6
+     - low
+     - No row proves that sigma(Vos) lies within the study's limit of 1.08 mV; ota_offset keeps giving the offset before the nulling.
+     - A row offset_mismatch holds the sigma of startup_lean's vos_mv over the same 40 samples at tt, ff and ss to 1.08 mV.
+     - signoff/allpass.toml; figures in doc/ota.rst, section 3.9.
+   * - N7
+     - low
+     - The pair puts its drain noise on the cascode sources, about a quarter of the input pair's gm, with the flicker noise of a 2 um2 nmos.
+     - Estimated in section 1.7. The noise bench of step 8 must include it.
+     - Not run; the noise bench does not exist yet.
+   * - N8
+     - low
+     - The plan's text said that a rise of the stored gates limits the tail's headroom; a fall does. The common mode moved by 1.4 mV during the nulling at ss and -40 C, not by 3 to 6 mV at every corner.
+     - Corrected in section 1.7.
+     - Text.
+
+The reviewer found these to hold: the decoding as written, the register
+bench with its new expectation (120 releases, none failed), the pd sweep
+at ss with a 1 ns step, the nulling at ss and -40 C with 12 mV of either
+sign and at ff and 85 C with -12 mV, the shortest bias start (release at
+2.005 us at ss and -40 C, vbn within 0.5 mV after 0.2 us), the gain and
+booster margins at stored gate states, the supply in the lean case, and
+the 39 samples at tt that finished (every one 3.98 us, sigma(vos_mv)
+0.034 mV). The reviewer did not check the Monte Carlo at ff and ss, the
+full startup bench, the response, coefficient, THD and CMFB rows, the
+power-down current, charge injection alone, the glitch widths at the
+phase edges, leakage mismatch, or pd asserted during the nulling (read
+from the logic only).
+
+10. Hand arithmetic
+===================
+
 
 The numbers below were worked by hand in a scratch Python session from the
 charge equation of the architecture plan, section 4.1, with m = 14, n = 9
