@@ -13,11 +13,15 @@ Vp1  phi1   0 0
 Vp1b phi1_b 0 {vdd}
 Vp2  phi2   0 0
 Vp2b phi2_b 0 {vdd}
+Vm0  xdut.xr.m0 0 {vdd}
 Vm1  xdut.xr.m1 0 {vdd}
 Vq1  xdut.xr.q1 0 {vdd}
 Vm2  xdut.xr.m2 0 {vdd}
 Vq2  xdut.q2    0 {vdd}
 Vrst xdut.rst   0 0
+* auxiliary gates at the output common mode: a correction of zero
+Vaxp xdut.axp vcmo 0
+Vaxn xdut.axn vcmo 0
 Ecm  xdut.vctl xdut.vbn vol='(v(outp)+v(outn))/2 - 0.6'
 
 Vdp  inp  vcmi dc {vin/2} ac 0.5

@@ -10,17 +10,19 @@
 .include stimulus.spice
 
 VDD  vdd 0 {vdd}
-XDUT pd pd_b phi1 phi1_b phi2 phi2_b q2 rst vdd 0 ota_register
+XDUT pd phi1 phi1_b phi2 phi2_b q2 rst hold hold_b halt halt_b aux aux_b vdd 0 ota_register
 
-* pd inverter of the bias at the design's logic size, with the gate load
-* of the bias pulls and the phase gates on pd_b
-XMpd_n pd_b pd 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpd_p pd_b pd vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-Cpd_b  pd_b 0 20f
-
-* gate load of the reset switches
-Cq2  q2  0 40f
-Crst rst 0 25f
+* gate loads: q2 and rst on the summing-node switches, hold on the output
+* holds and the control node's switch, halt on the two phase gates, aux
+* on the storage switches
+Cq2     q2     0 10f
+Crst    rst    0 5f
+Chold   hold   0 20f
+Chold_b hold_b 0 35f
+Chalt   halt   0 5f
+Chalt_b halt_b 0 5f
+Caux    aux    0 5f
+Caux_b  aux_b  0 10f
 
 .control
 set num_threads=1

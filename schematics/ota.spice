@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* ota.spice  Folded-cascode OTA with boosters, bias, CMFB and power-down
+* ota.spice  Folded-cascode OTA with boosters, bias, CMFB and offset nulling
 * ----------------------------------------------------------------------
 * Sizes in double braces are substituted from the design file at build
 * time by sercaplayout.schematic; widths are totals over all fingers.
@@ -38,15 +38,66 @@ XMk6 k3  pd    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u 
 .ends ota_latch
 
 * ----------------------------------------------------------------------
-* Reset register: q2 rises at the second phi2 after pd falls
+* Static gates of logic size
 * ----------------------------------------------------------------------
-.subckt ota_register pd pd_b phi1 phi1_b phi2 phi2_b q2 rst VDD VSS
-X1 pd_b m1 phi1 phi1_b pd VDD VSS ota_latch
-X2 m1   q1 phi2 phi2_b pd VDD VSS ota_latch
-X3 q1   m2 phi1 phi1_b pd VDD VSS ota_latch
-X4 m2   q2 phi2 phi2_b pd VDD VSS ota_latch
+.subckt ota_inv a y VDD VSS
+XMn y a VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMp y a VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+.ends ota_inv
+
+.subckt ota_nor2 a b y VDD VSS
+XMna y a VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMnb y b VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMpa x a VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMpb y b x   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+.ends ota_nor2
+
+* y = not (b and (a1 or a2))
+.subckt ota_oai21 a1 a2 b y VDD VSS
+XMn1 y b  x   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMn2 x a1 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMn3 x a2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
+XMp1 y b  VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMp2 y a1 z   VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XMp3 z a2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+.ends ota_oai21
+
+* ----------------------------------------------------------------------
+* Reset register and nulling sequence
+* ----------------------------------------------------------------------
+* X0 is transparent while phi1 is low, so X1 takes the release only at a
+* rising edge of phi1 and the bias has half a period or more before q1.
+* q1 starts the nulling at a rising edge of phi2, aux opens the storage
+* switches at the fall of that phi2, and m2 restores the hold one phase
+* later; q2 rises one period after q1.
+* X0 takes the release from an inverter of its own: its input gate, open
+* at the operating point and switched at every phi1 edge, kept the bias's
+* pd_b from converging and kicked it while running.
+.subckt ota_register pd phi1 phi1_b phi2 phi2_b q2 rst hold hold_b halt halt_b aux aux_b VDD VSS
+XI0 pd    pd_r VDD VSS ota_inv
+X0 pd_r m0 phi1_b phi1 pd VDD VSS ota_latch
+X1 m0   m1 phi1   phi1_b pd VDD VSS ota_latch
+X2 m1   q1 phi2   phi2_b pd VDD VSS ota_latch
+X3 q1   m2 phi1   phi1_b pd VDD VSS ota_latch
+X4 m2   q2 phi2   phi2_b pd VDD VSS ota_latch
 XMrn rst q2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
 XMrp rst q2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+
+* hold = not q2 and not (q1 and not m2)
+XI1 q1    q1_b VDD VSS ota_inv
+XN1 q1_b  m2 nul    VDD VSS ota_nor2
+XN2 q2    nul hold  VDD VSS ota_nor2
+XI2 hold  hold_b VDD VSS ota_inv
+
+* halt = pd or (m1 and not m2)
+XI3 m1    m1_b VDD VSS ota_inv
+XN3 m1_b  m2 stop   VDD VSS ota_nor2
+XN4 pd    stop halt_b VDD VSS ota_nor2
+XI4 halt_b halt VDD VSS ota_inv
+
+* aux = not (q1 and (m2 or not phi2))
+XA1 m2    phi2_b q1 aux VDD VSS ota_oai21
+XI5 aux   aux_b VDD VSS ota_inv
 .ends ota_register
 
 * ----------------------------------------------------------------------
@@ -91,8 +142,8 @@ XMp a on_b b VDD sg13_lv_pmos w={{ota.hold_p.w}}u l={{ota.hold_p.l}}u ng={{ota.h
 * power-down control
 XMpd_n  pd_b pd VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
 XMpd_p  pd_b pd VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
-XG1 phi1 phi1_b pd pd_b ph1 ph1_b VDD VSS ota_gate
-XG2 phi2 phi2_b pd pd_b ph2 ph2_b VDD VSS ota_gate
+XG1 phi1 phi1_b halt halt_b ph1 ph1_b VDD VSS ota_gate
+XG2 phi2 phi2_b halt halt_b ph2 ph2_b VDD VSS ota_gate
 
 * switched supply of the bias, tail and cascode sources
 XMsw_a  vdda pd VDD VDD sg13_lv_pmos w={{ota.rail_switch.w}}u l={{ota.rail_switch.l}}u ng={{ota.rail_switch.ng}}
@@ -186,8 +237,8 @@ XMpd_la gla  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u
 XMpd_qp gpp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 XMpd_qn gpn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 
-* reset register
-XR pd pd_b phi1 phi1_b phi2 phi2_b q2 rst VDD VSS ota_register
+* reset register and nulling sequence
+XR pd phi1 phi1_b phi2 phi2_b q2 rst hold hold_b halt halt_b aux aux_b VDD VSS ota_register
 
 * switched-capacitor CMFB: Cc senses, Cs refreshes towards VCMO - vbn in phi2
 XCc_p   vctl outp cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cc}}
@@ -205,10 +256,24 @@ XS8 csn_t vctl ph1 ph1_b VDD VSS ota_switch
 
 * reset: control node to the sink bias, each output held at its level and
 * each input at VCMI, so that no capacitor of the section is charged away
-* from the state that the held levels give
-XS9  vctl vbn   rst q2 VDD VSS ota_switch
-XS10 outp holdp rst q2 VDD VSS ota_hold
-XS11 outn holdn rst q2 VDD VSS ota_hold
+* from the state that the held levels give; the hold opens while the
+* auxiliary pair nulls the offset
+XS9  vctl vbn   hold hold_b VDD VSS ota_switch
+XS10 outp holdp hold hold_b VDD VSS ota_hold
+XS11 outn holdn hold hold_b VDD VSS ota_hold
 XS12 inp  VCMI  rst q2 VDD VSS ota_switch
 XS13 inn  VCMI  rst q2 VDD VSS ota_switch
+
+* auxiliary pair on the pmos cascode sources, its gates stored from the
+* outputs while the loop nulls; a half-unit source on each side supplies
+* its tail current, so that the cascodes keep their current
+XMx_p   spp  axp  xs   VSS  sg13_lv_nmos w={{ota.aux.w}}u l={{ota.aux.l}}u ng=1
+XMx_n   spn  axn  xs   VSS  sg13_lv_nmos w={{ota.aux.w}}u l={{ota.aux.l}}u ng=1
+XMx_t   xs   vbn  VSS  VSS  sg13_lv_nmos w={{ota.unit_n.w}}u l={{ota.unit_n.l}}u ng={{ota.unit_n.ng}} m={{ota.aux.tail_m}}
+XMsx_p  spp  vbp  vdda vdda sg13_lv_pmos w={{ota.aux_source.w}}u l={{ota.aux_source.l}}u ng=1
+XMsx_n  spn  vbp  vdda vdda sg13_lv_pmos w={{ota.aux_source.w}}u l={{ota.aux_source.l}}u ng=1
+XCx_p   axp  VSS  cap_cmim w={{ota.aux.store_side}}u l={{ota.aux.store_side}}u m=1
+XCx_n   axn  VSS  cap_cmim w={{ota.aux.store_side}}u l={{ota.aux.store_side}}u m=1
+XS14 axp  outp  aux aux_b VDD VSS ota_switch
+XS15 axn  outn  aux aux_b VDD VSS ota_switch
 .ends ota

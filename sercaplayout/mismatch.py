@@ -28,6 +28,7 @@ GROUPS = {
                          "XMt_f", "XRt_f", "XMsw_t", "XRt_s", "XMt_s", "XMt_sw",
                          "XMb_p", "XMb_n", "XMtail")},
     "cmfb":     {"ota": ("XCc_p", "XCc_n", "XCs_p", "XCs_n"), "ota_switch": "all"},
+    "nulling":  {"ota": ("XMx_p", "XMx_n", "XMx_t", "XMsx_p", "XMsx_n", "XCx_p", "XCx_n")},
 }
 KINDS = ("mos", "cap")
 

@@ -16,7 +16,7 @@ CELLS     = {"ota": ["ota.spice"], "allpass_section": ["ota.spice", "allpass_sec
 SWITCH    = "section_switch"
 FIELD     = re.compile(r"\{\{\s*([A-Za-z0-9_.]*)\s*\}\}")
 OTA_KEYS  = {"w", "l", "ng", "m", "p_m", "n_m", "n_w", "n_l", "k", "r_w", "r_l", "p_w", "p_l",
-             "kick_w", "kick_l", "shared_l", "replica_l", "fold_l", "cas_l"}
+             "kick_w", "kick_l", "shared_l", "replica_l", "fold_l", "cas_l", "tail_m", "store_side"}
 
 
 class SchematicError(ValueError):

@@ -17,10 +17,11 @@ GRID   = 0.01      # us, besides every breakpoint
 EDGE   = 0.001     # us
 LATE   = 0.010     # us, q2 rises this long after its phi2 edge
 
-# Release instant and the phi2 edge at which q2 must rise, counted by hand from the phase timing:
+# Release instant and the phi2 edge at which q2 must rise, counted by hand from the phase timing
+# (the second phi2 edge after the first rising edge of phi1 that follows the release):
 # phi1 crosses half VDD at 0.0105 and 0.4895 us of each period, phi2 rises through it at 0.5105 us,
 # and pd crosses it 0.5 ns after the release starts.
-HAND = ((1.0005, 2.5105, 2), (6.0055, 7.5105, 2), (11.2505, 12.5105, 2), (16.4705, 17.5105, 2),
+HAND = ((1.0005, 2.5105, 2), (6.0055, 7.5105, 2), (11.2505, 13.5105, 3), (16.4705, 18.5105, 3),
         (21.4955, 23.5105, 3), (26.5005, 28.5105, 3), (31.7505, 33.5105, 2), (36.9955, 38.5105, 2))
 
 HEADER = """* run at tt, 1.2 V, 27 C
@@ -170,7 +171,7 @@ def test_rise_that_never_comes_fails(tmp_path):
 def test_rise_window_edges(tmp_path, offset, failed):
     results = with_rise(tmp_path, 2, HAND[2][1] + offset)
     assert results[2]["failed"] is failed
-    assert results[2]["delay"] == (1 if offset < -register.EARLY_US else 2)
+    assert results[2]["delay"] == HAND[2][2] - (1 if offset < -register.EARLY_US else 0)
 
 
 def test_rise_led_by_the_complement_counted_at_its_edge(tmp_path):

@@ -111,17 +111,12 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def expected_rise(release_us, phi1_rises, phi1_falls, phi2_rises):
-    """The phi2 edge at which q2 must rise: the second after phi1 has first been high since the release."""
-    inside = [rise for rise, fall in zip(phi1_rises, phi1_falls) if rise <= release_us < fall]
+def expected_rise(release_us, phi1_rises, phi2_rises):
+    """The phi2 edge at which q2 must rise: the second after the first rising edge of phi1 since the release."""
     later = phi1_rises[phi1_rises > release_us]
-    if inside:
-        capture = release_us
-    elif len(later):
-        capture = later[0]
-    else:
+    if not len(later):
         return None
-    edges = phi2_rises[phi2_rises > capture]
+    edges = phi2_rises[phi2_rises > later[0]]
     return edges[1] if len(edges) > 1 else None
 
 
@@ -139,7 +134,7 @@ def measure_record(path, count=len(RELEASES)):
     half = vdd / 2
     releases = crossings(time, pd, half, rising=False)
     assertions = crossings(time, pd, half, rising=True)
-    phi1_rises, phi1_falls = crossings(time, phi1, half, True), crossings(time, phi1, half, False)
+    phi1_rises = crossings(time, phi1, half, True)
     phi2_rises = crossings(time, phi2, half, True)
     q2_rises, q2_falls = crossings(time, q2, half, True), crossings(time, q2, half, False)
     if not len(releases):
@@ -156,7 +151,7 @@ def measure_record(path, count=len(RELEASES)):
     for release in releases:
         following = assertions[assertions > release]
         stop = following[0] if len(following) else time[-1]
-        expected = expected_rise(release, phi1_rises, phi1_falls, phi2_rises)
+        expected = expected_rise(release, phi1_rises, phi2_rises)
         if expected is None or expected + RISE_WINDOW * PERIOD_US > stop:
             where = f"pd is asserted again at {stop:.4f} us" if len(following) else "the record ends"
             raise MeasureError(f"{name}: {where} before the rise of q2 expected after the release at "

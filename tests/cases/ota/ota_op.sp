@@ -17,11 +17,15 @@ Vp1  phi1   0 0
 Vp1b phi1_b 0 1.2
 Vp2  phi2   0 0
 Vp2b phi2_b 0 1.2
+Vm0  xdut.xr.m0 0 1.2
 Vm1  xdut.xr.m1 0 1.2
 Vq1  xdut.xr.q1 0 1.2
 Vm2  xdut.xr.m2 0 1.2
 Vq2  xdut.q2    0 1.2
 Vrst xdut.rst   0 0
+* auxiliary gates at the output common mode: a correction of zero
+Vaxp xdut.axp vcmo 0
+Vaxn xdut.axn vcmo 0
 Ecm  xdut.vctl xdut.vbn vol='(v(outp)+v(outn))/2 - 0.6'
 Vshp outp shp  dc 0.2
 Lfp  shp  innd 1e9
