@@ -381,7 +381,8 @@ fitted k sigma of 0.00043 at tt. The plan gained a paragraph on the OTA's
 offset (its section 4.5) and an mc bench that judges start-up, and one
 reviewer who had no part in it raised findings E1 to E5. The offset study
 of doc/ota.rst, section 3.8, covers E1, E3, E5 and the study part of E2;
-the remedy of E2 and the 500-sample figure of E4 belong to later work.
+the remedy of E2 was built after the review of section 9, and the
+500-sample figure of E4 belongs to later work.
 
 .. list-table::
    :header-rows: 1
@@ -401,12 +402,12 @@ the remedy of E2 and the 500-sample figure of E4 belong to later work.
      - high
      - A true settle within 5 us needs Vos of about 3 mV or less, where the kit's matching gives 2.6 mV of sigma today.
      - An auxiliary pair nulled during the reset heads the remedies, with larger sinks and more pair current as the others; the chosen one is reviewed before it is built.
-     - Study covered, remedy open. The measured sigma(Vos) is 3.60 mV at tt (sinks 3.98, boosters 1.85, pair 0.84, sources 0.77 mV, each alone), more than the 2.6 mV of the review, which left out the sinks' gm ratio and the boosters. The offset limit is 4.0 mV, not 3 mV, and sigma(Vos) must lie below 1.08 mV. The auxiliary pair is chosen with its sizes (section 3.8.7). Building it, its review, and the 40-sample runs after it belong to the offset remedy issue.
+     - Study covered, remedy open. The measured sigma(Vos) is 3.60 mV at tt (sinks 3.98, boosters 1.85, pair 0.84, sources 0.77 mV, each alone), more than the 2.6 mV of the review, which left out the sinks' gm ratio and the boosters. The offset limit is 4.0 mV, not 3 mV, and sigma(Vos) must lie below 1.08 mV. The auxiliary pair is chosen with its sizes (section 3.8.7). It was then reviewed (section 9 of this table) and built (doc/ota.rst, section 1.7), and on commit 0f4687e every one of 40 samples at tt, ff and ss settles at 3.98 us, with sigma(vos_mv) of 0.032 to 0.038 mV in the row offset_mismatch (doc/ota.rst, section 3.9). Covered on the schematic.
    * - E3
      - high
      - The mc bench judged start-up at tt only, where the worst sample was at ss, and the budget left out the pd interval.
      - A lean start-up case (2 us of pd, then 8 us) at tt, ff and ss.
-     - Covered on the schematic. The lean case is the bench startup_lean, and the row startup_mismatch runs it with 40 samples at tt, ff and ss in every sign-off (about 3,000 s of CPU, 996 s measured at tt). It is listed in signoff/pending as unmet until the remedy lands. The mc bench itself does not exist yet.
+     - Covered on the schematic. The lean case is the bench startup_lean, and the row startup_mismatch runs it with 40 samples at tt, ff and ss in every sign-off (about 3,000 s of CPU, 996 s measured at tt). Since the offset nulling it is met on the schematic in every sample (doc/ota.rst, section 3.9), and it waits in signoff/pending only for the layout. The mc bench itself does not exist yet.
    * - E4
      - medium
      - 20, 40 and 500 samples were named in three places, and 20 passing samples bound the failure fraction only to 14 %.
