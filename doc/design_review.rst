@@ -402,7 +402,7 @@ the remedy of E2 was built after the review of section 9, and the
      - high
      - A true settle within 5 us needs Vos of about 3 mV or less, where the kit's matching gives 2.6 mV of sigma today.
      - An auxiliary pair nulled during the reset heads the remedies, with larger sinks and more pair current as the others; the chosen one is reviewed before it is built.
-     - Study covered, remedy open. The measured sigma(Vos) is 3.60 mV at tt (sinks 3.98, boosters 1.85, pair 0.84, sources 0.77 mV, each alone), more than the 2.6 mV of the review, which left out the sinks' gm ratio and the boosters. The offset limit is 4.0 mV, not 3 mV, and sigma(Vos) must lie below 1.08 mV. The auxiliary pair is chosen with its sizes (section 3.8.7). It was then reviewed (section 9 of this table) and built (doc/ota.rst, section 1.7), and on commit 0f4687e every one of 40 samples at tt, ff and ss settles at 3.98 us, with sigma(vos_mv) of 0.032 to 0.038 mV in the row offset_mismatch (doc/ota.rst, section 3.9). Covered on the schematic.
+     - Study covered, remedy open. The measured sigma(Vos) is 3.60 mV at tt (sinks 3.98, boosters 1.85, pair 0.84, sources 0.77 mV, each alone), more than the 2.6 mV of the review, which left out the sinks' gm ratio and the boosters. The offset limit is 4.0 mV, not 3 mV, and sigma(Vos) must lie below 1.08 mV. The auxiliary pair is chosen with its sizes (section 3.8.7). It was then put to one reviewer (section 9 of this table, with what that review did not check) and built (doc/ota.rst, section 1.7), and on commit 0f4687e every one of 40 samples at tt, ff and ss settles at 3.98 us, with sigma(vos_mv) of 0.032 to 0.038 mV in the row offset_mismatch (doc/ota.rst, section 3.9). Covered on the schematic.
    * - E3
      - high
      - The mc bench judged start-up at tt only, where the worst sample was at ss, and the budget left out the pd interval.

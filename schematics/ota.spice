@@ -80,8 +80,7 @@ X1 m0   m1 phi1   phi1_b pd VDD VSS ota_latch
 X2 m1   q1 phi2   phi2_b pd VDD VSS ota_latch
 X3 q1   m2 phi1   phi1_b pd VDD VSS ota_latch
 X4 m2   q2 phi2   phi2_b pd VDD VSS ota_latch
-XMrn rst q2 VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
-XMrp rst q2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
+XIr q2    rst VDD VSS ota_inv
 
 * hold = not q2 and not (q1 and not m2)
 XI1 q1    q1_b VDD VSS ota_inv

@@ -43,6 +43,14 @@ def test_group_with_a_whole_subcircuit():
     assert kept == {"XCc_p", "XCc_n", "XCs_p", "XCs_n", "XMn", "XMp"}
 
 
+def test_nulling_group_keeps_the_auxiliary_pair_and_its_storage():
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    text = mismatch.limit(netlist, "nulling")
+    kept = {line.split()[0] for line in text.splitlines()
+            if any(model in line.split() for model in mismatch.KIT) and not line.endswith("mm_ok=0")}
+    assert kept == {"XMx_p", "XMx_n", "XMx_t", "XMsx_p", "XMsx_n", "XCx_p", "XCx_n"}
+
+
 # ----------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------
