@@ -6,8 +6,11 @@
 * settled reference, so the post script takes each output's steady value
 * from the record itself and prints the section's output offset at both
 * read instants. Rows with samples = N run this case under mismatch.
+* maxstep is the maximum time step, 5 ns unless a run sets it.
 
 .param vcm=0.65 vheld=0.2 release=2.495u
+.param maxstep=5n
+.csparam maxstep={maxstep}
 
 * a 1 TOhm shunt on every node lets the power-down operating point converge
 * in mismatch samples where every fallback of the solver fails without it
@@ -29,7 +32,7 @@ XDUT vdd 0 inp inn outp outn vcmi vcmo phi1 phi1_b phi2 phi2_b pd allpass_sectio
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 10.5u 0 5n
+tran 2n 10.5u 0 $&maxstep
 wrdata startup_lean.txt v(outp) v(outn) v(inp) v(inn) v(pd) i(VDD)
 .endc
 

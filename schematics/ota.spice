@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------
 * The output q is a gate of its own, outside the storage loop, so that the
 * next latch's input gate can never pull on this latch's state. The keeper
-* is clocked off while both devices of the input gate conduct. A skew of
-* clk and clk_b leaves one input device against one keeper device for the
-* length of the skew, and neither needs to win that: the whole gate then
-* drives the node.
+* is a static inverter of long devices that loses every fight with the
+* input gate or the clear device. A keeper clocked off with the input gate
+* had floating stack nodes that the register's own clock edges kicked past
+* the rails, and ngspice stopped there at a 5 ns step.
 .subckt ota_latch d q clk clk_b pd VDD VSS
 * input gate
 XMgn d   clk   a   VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
@@ -28,13 +28,10 @@ XMob q   pd    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng
 XMoc nq  pd    VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
 XMod q   ab    nq  VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
 
-* keeper a = nor(ab, pd) while clk is low; the pd device sits at the rail
-XMk1 k1  pd    VDD VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
-XMk2 k2  ab    k1  VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
-XMk3 a   clk   k2  VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
-XMk4 a   clk_b k3  VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
-XMk5 k3  ab    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
-XMk6 k3  pd    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
+* weak static keeper and the clear of the storage node
+XMkn a   ab    VSS VSS sg13_lv_nmos w={{ota.keeper_n.w}}u l={{ota.keeper_n.l}}u ng=1
+XMkp a   ab    VDD VDD sg13_lv_pmos w={{ota.keeper_p.w}}u l={{ota.keeper_p.l}}u ng=1
+XMcl a   pd    VSS VSS sg13_lv_nmos w={{ota.logic_n.w}}u l={{ota.logic_n.l}}u ng=1
 .ends ota_latch
 
 * ----------------------------------------------------------------------
@@ -73,13 +70,19 @@ XMp3 z a2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
 * X0 takes the release from an inverter of its own: its input gate, open
 * at the operating point and switched at every phi1 edge, kept the bias's
 * pd_b from converging and kicked it while running.
-.subckt ota_register pd phi1 phi1_b phi2 phi2_b q2 rst hold hold_b halt halt_b aux aux_b VDD VSS
+* Every latch is clocked from phi1, phi2 and their complements made here.
+* The complements from outside may lag or lead by a nanosecond, and a lag
+* of phi1_b left X0 and X1 open together at the fall of phi1, so that a
+* release inside phi1 passed both latches at once.
+.subckt ota_register pd phi1 phi2 q2 rst hold hold_b halt halt_b aux aux_b VDD VSS
+XIc1 phi1  ck1_b VDD VSS ota_inv
+XIc2 phi2  ck2_b VDD VSS ota_inv
 XI0 pd    pd_r VDD VSS ota_inv
-X0 pd_r m0 phi1_b phi1 pd VDD VSS ota_latch
-X1 m0   m1 phi1   phi1_b pd VDD VSS ota_latch
-X2 m1   q1 phi2   phi2_b pd VDD VSS ota_latch
-X3 q1   m2 phi1   phi1_b pd VDD VSS ota_latch
-X4 m2   q2 phi2   phi2_b pd VDD VSS ota_latch
+X0 pd_r m0 ck1_b phi1  pd VDD VSS ota_latch
+X1 m0   m1 phi1  ck1_b pd VDD VSS ota_latch
+X2 m1   q1 phi2  ck2_b pd VDD VSS ota_latch
+X3 q1   m2 phi1  ck1_b pd VDD VSS ota_latch
+X4 m2   q2 phi2  ck2_b pd VDD VSS ota_latch
 XIr q2    rst VDD VSS ota_inv
 
 * hold = not q2 and not (q1 and not m2)
@@ -95,7 +98,7 @@ XN4 pd    stop halt_b VDD VSS ota_nor2
 XI4 halt_b halt VDD VSS ota_inv
 
 * aux = not (q1 and (m2 or not phi2))
-XA1 m2    phi2_b q1 aux VDD VSS ota_oai21
+XA1 m2    ck2_b q1 aux VDD VSS ota_oai21
 XI5 aux   aux_b VDD VSS ota_inv
 .ends ota_register
 
@@ -237,7 +240,7 @@ XMpd_qp gpp  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u
 XMpd_qn gpn  pd   VSS  VSS  sg13_lv_nmos w={{ota.pull_n.w}}u l={{ota.pull_n.l}}u ng=1
 
 * reset register and nulling sequence
-XR pd phi1 phi1_b phi2 phi2_b q2 rst hold hold_b halt halt_b aux aux_b VDD VSS ota_register
+XR pd phi1 phi2 q2 rst hold hold_b halt halt_b aux aux_b VDD VSS ota_register
 
 * switched-capacitor CMFB: Cc senses, Cs refreshes towards VCMO - vbn in phi2
 XCc_p   vctl outp cap_cmim w={ {{cmfb.unit_side}}u*cmfb_scale } l={ {{cmfb.unit_side}}u*cmfb_scale } m={{cmfb.cc}}

@@ -68,6 +68,20 @@ def test_refusals(text, keep, words):
         mismatch.limit(text, keep)
 
 
+def test_whole_subcircuit_without_kit_devices_refused():
+    """A group's whole subcircuit with no kit device is refused, even where its other subcircuit has them."""
+    text = ("* cmfb capacitors present, ota_switch holds only a subcircuit call\n"
+            ".subckt ota_switch a b on on_b VDD VSS\n"
+            "XS1 a b on on_b VDD VSS tgate\n"
+            ".ends ota_switch\n"
+            ".subckt ota outp outn cmp cmn VSS\n"
+            + "".join(f"{name} {net} VSS cap_cmim w=10u l=10u m=1\n"
+                      for name, net in (("XCc_p", "outp"), ("XCc_n", "outn"), ("XCs_p", "cmp"), ("XCs_n", "cmn")))
+            + ".ends ota\n")
+    with pytest.raises(MismatchError, match="subcircuit ota_switch holds no kit device"):
+        mismatch.limit(text, "cmfb")
+
+
 def test_command_rewrites_in_place_or_not_at_all(tmp_path):
     good, bad = tmp_path / "good.spice", tmp_path / "bad.spice"
     good.write_text(SMALL)

@@ -1,16 +1,17 @@
 # ----------------------------------------------------------------------
-# test_ota.py  OTA operating point by hand, and pd at a period boundary
+# test_ota.py  OTA operating point by hand, and runs that must finish
 # ----------------------------------------------------------------------
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
-from conftest import BUILD, CASES, built
+from conftest import BUILD, CASES, ROOT, built
 
 from sercaplayout import tech
-from sercaplayout.measure import ngspice, spiceout
+from sercaplayout.measure import ngspice, register, spiceout
 
 DECK = CASES / "ota" / "ota_op.sp"
 GAIN_AGREEMENT_DB = 3.0     # a factor of 2 in gain is 6 dB
@@ -101,3 +102,48 @@ def test_pd_at_a_period_boundary_runs_through(tmp_path):
     assert time[-1] == pytest.approx(9.0)
     assert np.interp(6.99, time, q2) > 1.1 and np.interp(6.99, time, pd_b) > 1.1
     assert (q2[time > 7.1] < 0.1).all() and (pd_b[time > 7.1] < 0.1).all()
+
+
+# ----------------------------------------------------------------------
+# Register stimulus of the skew review
+# ----------------------------------------------------------------------
+
+REVIEW_SKEWS    = (-1.0, 0.0, 1.0)
+REVIEW_RELEASES = tuple(register.Release(0.01 + index / 16, REVIEW_SKEWS[index % 3]) for index in range(16))
+REVIEW_SEGMENT  = 5
+REVIEW_RUNS     = (("tt", 27.0, "5n"), ("tt", -40.0, "5n"), ("tt", 27.0, "1n"), ("tt", -40.0, "1n"))
+
+
+def review_header():
+    models = tech.pdk_root() / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib '{models / name}' {section}" for name, section in
+             (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+              ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt"))]
+    return "\n".join(lines + [".temp 27", ".param vdd=1.2"]) + "\n"
+
+
+def review_run(folder, process, temperature, step):
+    deck = CASES / "register_stops" / "review.sp"
+    files = {deck.name: register.deck_text(deck.read_text(), step, REVIEW_RELEASES, REVIEW_SEGMENT),
+             "header.spice": register.corner_header(review_header(), process, temperature),
+             "cells.spice": built(BUILD / "spice" / "ota.spice").read_text(),
+             "stimulus.spice": register.stimulus_text(REVIEW_RELEASES, REVIEW_SEGMENT),
+             "register_dut.inc": (ROOT / register.DUT).read_text()}
+    run_dir = folder / f"{register.label(process, temperature)}_{step}"
+    spiceout.read_figures(ngspice.execute(deck, run_dir, files, timeout=900), [])
+    return register.measure_record(run_dir / register.RECORD, len(REVIEW_RELEASES))
+
+
+def test_review_stimulus_matches_the_stops():
+    """The two stops of the review fall in the tenth segment, whose complements are 1 ns early."""
+    instants = register.release_instants(REVIEW_RELEASES, REVIEW_SEGMENT)
+    assert instants[9] == pytest.approx(46.5725) and REVIEW_RELEASES[9].skew_ns == -1.0
+    assert 9 * REVIEW_SEGMENT <= 47.509 < 10 * REVIEW_SEGMENT
+
+
+def test_review_register_stimulus_runs_through(tmp_path):
+    """Both stops of the review finish at a 5 and a 1 ns step, with every release at its edge."""
+    with ThreadPoolExecutor(max_workers=len(REVIEW_RUNS)) as pool:
+        runs = list(pool.map(lambda run: review_run(tmp_path, *run), REVIEW_RUNS))
+    for (process, temperature, step), results in zip(REVIEW_RUNS, runs):
+        assert [result["failed"] for result in results] == [False] * len(REVIEW_RELEASES), (temperature, step)

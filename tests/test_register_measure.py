@@ -20,9 +20,28 @@ LATE   = 0.010     # us, q2 rises this long after its phi2 edge
 # Release instant and the phi2 edge at which q2 must rise, counted by hand from the phase timing
 # (the second phi2 edge after the first rising edge of phi1 that follows the release):
 # phi1 crosses half VDD at 0.0105 and 0.4895 us of each period, phi2 rises through it at 0.5105 us,
-# and pd crosses it 0.5 ns after the release starts.
-HAND = ((1.0005, 2.5105, 2), (6.0055, 7.5105, 2), (11.2505, 13.5105, 3), (16.4705, 18.5105, 3),
-        (21.4955, 23.5105, 3), (26.5005, 28.5105, 3), (31.7505, 33.5105, 2), (36.9955, 38.5105, 2))
+# pd crosses it 0.5 ns after the release starts, and segments are four periods long.
+HAND = ((1.0005, 2.5105, 2), (5.0055, 6.5105, 2), (9.2505, 11.5105, 3), (13.4705, 15.5105, 3),
+        (17.4955, 19.5105, 3), (21.5005, 23.5105, 3), (25.7505, 27.5105, 2), (29.9955, 31.5105, 2),
+        (33.0125, 35.5105, 3), (37.0125, 39.5105, 3), (41.2505, 43.5105, 3), (45.2505, 47.5105, 3),
+        (49.4885, 51.5105, 3), (53.4885, 55.5105, 3), (57.5000, 59.5105, 3), (61.5000, 63.5105, 3),
+        (65.5125, 67.5105, 2), (69.5125, 71.5105, 2), (73.7505, 75.5105, 2), (77.7505, 79.5105, 2),
+        (81.9885, 83.5105, 2), (85.9885, 87.5105, 2), (90.0000, 91.5105, 2), (94.0000, 95.5105, 2))
+
+# Decoded sequence of a release whose q2 is due at E, in us: halt rises with m1 at the phi1 edge
+# before the nulling, the hold opens with q1 a period before E, aux opens the storage switches at
+# the fall of that phi2 and the hold closes with m2 at the next phi1 edge, just before halt falls.
+HALT_RISE  = -1.5 + 0.012
+HOLD_OPEN  = -1.0 + LATE + 0.020
+AUX_OPEN   = -1.0 + 0.479 + 0.005
+HOLD_CLOSE = -0.5 + 0.015
+HALT_FALL  = -0.5 + 0.020
+
+# by hand from the offsets above, in ns
+AUX_TO_HOLD     = 31.0
+HALT_LEAD       = 518.0
+HALT_LAG        = 36.0
+HALT_AFTER_HOLD = 5.0
 
 HEADER = """* run at tt, 1.2 V, 27 C
 .lib /kit/models/cornerMOSlv.lib mos_tt
@@ -63,23 +82,64 @@ def q2_wave(time, rises, falls):
 
 def assertions():
     """Instants at which pd rises after each release, and the record's end."""
-    return [(index * register.SEGMENT + register.ASSERT_AT) for index in range(1, len(register.RELEASES))] + [40.5]
+    return [(index * register.SEGMENT + register.ASSERT_AT) for index in range(1, len(register.RELEASES))] + \
+        [register.end_us() + 0.5]
 
 
-def write_record(path, rises=None, falls=None, end=None, names=register.VECTORS, spoil=None):
+def pulses(time, edges, start_high):
+    """A wave that toggles at every edge of the list, each edge 1 ns long."""
+    points, level = [(0.0, VDD if start_high else 0.0)], start_high
+    for edge in sorted(edges):
+        points += [(edge, VDD if level else 0.0), (edge + EDGE, 0.0 if level else VDD)]
+        level = not level
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def sequence_edges(rises, moved):
+    """Edges of hold, halt and aux for every release whose q2 rises; moved holds {(index, name): instant}."""
+    edges = {"hold": [], "halt": [], "aux": []}
+    releases = [release for release, _, _ in HAND]
+    for index, ((release, due, _), rise, asserted) in enumerate(zip(HAND, rises, assertions())):
+        def at(name, offset):
+            return moved.get((index, name), due + offset)
+        edges["halt"].append(release + EDGE)
+        if rise is None:
+            edges["halt"].append(asserted)
+            continue
+        for name, offset in (("halt_rise", HALT_RISE), ("halt_fall", HALT_FALL)):
+            edges["halt"].append(at(name, offset))
+        edges["halt"].append(asserted)
+        for name, offset in (("hold_open", HOLD_OPEN), ("hold_close", HOLD_CLOSE)):
+            if at(name, offset) is not None:
+                edges["hold"].append(at(name, offset))
+        edges["hold"] += [rise, asserted]
+        if at("aux_open", AUX_OPEN) is not None:
+            edges["aux"] += [at("aux_open", AUX_OPEN), asserted]
+    assert len(releases) == len(register.RELEASES)
+    return {name: [edge for edge in found if edge < register.end_us()] for name, found in edges.items()}
+
+
+def write_record(path, rises=None, falls=None, end=None, names=register.VECTORS + register.SEQUENCE, spoil=None,
+                 moved=None):
     end = end or register.end_us()
     rises = [edge + LATE for _, edge, _ in HAND] if rises is None else rises
     falls = assertions() if falls is None else falls
+    edges = sequence_edges(rises, moved or {})
     breaks = [time for points in (register.pd_points(), register.phase_points(register.PHI1, False),
                                   register.phase_points(register.PHI2, False)) for time, _ in points]
-    breaks += [edge + shift for edge in [*rises, *falls] if edge is not None for shift in (0, EDGE)]
+    breaks += [edge + shift for edge in [*rises, *falls, *sum(edges.values(), [])] if edge is not None
+               for shift in (0, EDGE)]
     time = np.unique(np.round(np.concatenate([np.arange(round(end / GRID) + 1) * GRID, breaks]), 7))
     time = time[time <= end]
     vectors = {"v(pd)": source(register.pd_points(), time),
                "v(phi1)": source(register.phase_points(register.PHI1, False), time),
                "v(phi2)": source(register.phase_points(register.PHI2, False), time),
                "v(q2)": q2_wave(time, [rise for rise in rises if rise is not None],
-                                [fall for rise, fall in zip(rises, falls) if rise is not None])}
+                                [fall for rise, fall in zip(rises, falls) if rise is not None]),
+               "v(hold)": pulses(time, edges["hold"], True),
+               "v(halt)": pulses(time, edges["halt"], True),
+               "v(aux)": pulses(time, edges["aux"], True)}
     if spoil:
         spoil(time, vectors)
     columns = [time * 1e-6] + [vectors[name] for name in names]
@@ -118,7 +178,20 @@ def test_skew_of_each_segment():
     for index, release in enumerate(register.RELEASES):
         shift = skewed[1 + index * edges:1 + (index + 1) * edges] - plain[1 + index * edges:1 + (index + 1) * edges]
         assert np.allclose(shift, release.skew_ns * 1e-3, atol=1e-9)
-    assert {release.skew_ns for release in register.RELEASES} == {-0.5, 0.0, 0.5}
+    assert {release.skew_ns for release in register.RELEASES} == {-1.0, -0.5, 0.0, 0.5, 1.0}
+
+
+def test_releases_inside_each_phase_with_both_skews():
+    """Inside phi1 and phi2, near each edge and in both gaps, with the complements 1 ns late and early."""
+    for fraction in (0.012, 0.25, 0.488, 0.4995, 0.512, 0.75, 0.988, 0.9995):
+        assert {release.skew_ns for release in register.RELEASES if release.fraction == fraction} >= {-1.0, 1.0}
+    assert len(register.RELEASES) >= 16
+
+
+def test_skewed_releases_keep_their_instants():
+    moved = register.skewed(-3.5)
+    assert [release.fraction for release in moved] == [release.fraction for release in register.RELEASES]
+    assert {release.skew_ns for release in moved} == {-3.5}
 
 
 def test_stimulus_names_every_source():
@@ -183,7 +256,7 @@ def test_rise_led_by_the_complement_counted_at_its_edge(tmp_path):
 
 def test_q2_falling_before_the_next_assertion_fails(tmp_path):
     falls = assertions()
-    falls[3] = HAND[3][1] + 1.0
+    falls[3] = HAND[3][1] + 0.5
     results = register.measure_record(write_record(tmp_path / "register.txt", falls=falls))
     assert results[3]["failed"]
     assert sum(result["failed"] for result in results) == 1
@@ -197,6 +270,104 @@ def test_q2_left_high_through_power_down_fails(tmp_path):
     results = register.measure_record(write_record(tmp_path / "register.txt", rises, falls))
     assert results[6]["failed"]
     assert not results[5]["failed"]
+
+
+# ----------------------------------------------------------------------
+# Decoded sequence
+# ----------------------------------------------------------------------
+
+def with_moved(tmp_path, moved):
+    return register.measure_record(write_record(tmp_path / "register.txt", moved=moved))
+
+
+def test_sequence_against_hand_count(on_time):
+    for result in on_time:
+        order = result["sequence"]
+        assert order["aux_to_hold_ns"] == pytest.approx(AUX_TO_HOLD, abs=0.01)
+        assert order["halt_lead_ns"] == pytest.approx(HALT_LEAD, abs=0.01)
+        assert order["halt_lag_ns"] == pytest.approx(HALT_LAG, abs=0.01)
+        assert order["halt_after_hold_ns"] == pytest.approx(HALT_AFTER_HOLD, abs=0.01)
+    figures, lines = register.summarise({"tt_27C": on_time})
+    assert figures["aux_to_hold_ns_min"] == pytest.approx(AUX_TO_HOLD, abs=0.01)
+    assert figures["halt_uncovered"] == 0
+
+
+def test_aux_opening_after_the_hold_closes_is_negative(tmp_path):
+    due = HAND[5][1]
+    results = with_moved(tmp_path, {(5, "aux_open"): due + HOLD_CLOSE + 0.002})
+    assert results[5]["sequence"]["aux_to_hold_ns"] == pytest.approx(-2.0, abs=0.01)
+    figures, lines = register.summarise({"ss_m40C": results})
+    assert figures["aux_to_hold_ns_min"] == pytest.approx(-2.0, abs=0.01)
+    assert any(line.split()[:1] == ["aux_to_hold_ns"] and line.split()[2:4] == ["ss_m40C", "21.501"]
+               for line in lines)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_least_sequence_time_in_both_orders(tmp_path, order):
+    """Of two runs whose least aux-to-hold times differ, the least is taken and its run named, in either order."""
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    runs = {"a": with_moved(tmp_path / "a", {(1, "aux_open"): HAND[1][1] + HOLD_CLOSE - 0.011}),
+            "b": with_moved(tmp_path / "b", {(7, "aux_open"): HAND[7][1] + HOLD_CLOSE - 0.004})}
+    figures, lines = register.summarise({name: runs[name] for name in order})
+    assert figures["aux_to_hold_ns_min"] == pytest.approx(4.0, abs=0.01)
+    assert [line for line in lines if line.split()[:1] == ["aux_to_hold_ns"]][0].split()[2:4] == ["b", "29.995"]
+
+
+def test_release_without_an_aux_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match=f"release at {HAND[2][0]:.4f} us: aux has no falling edge"):
+        with_moved(tmp_path, {(2, "aux_open"): None})
+
+
+@pytest.mark.parametrize("name, offset, lead, lag", [
+    ("halt_fall", AUX_OPEN - 0.003, HALT_LEAD, -3.0),
+    ("halt_fall", AUX_OPEN + 0.001, HALT_LEAD, 1.0),
+    ("halt_rise", HOLD_OPEN + 0.002, -2.0, HALT_LAG),
+    ("halt_rise", HOLD_OPEN - 0.001, 1.0, HALT_LAG),
+])
+def test_halt_cover_edges(tmp_path, name, offset, lead, lag):
+    """halt that falls before the storage switches open, or rises after the hold opens, leaves the nulling uncovered."""
+    results = with_moved(tmp_path, {(4, name): HAND[4][1] + offset})
+    order = results[4]["sequence"]
+    assert order["halt_lead_ns"] == pytest.approx(lead, abs=0.01)
+    assert order["halt_lag_ns"] == pytest.approx(lag, abs=0.01)
+    figures, _ = register.summarise({"tt_27C": results})
+    assert figures["halt_uncovered"] == (1 if min(lead, lag) < 0 else 0)
+
+
+def test_failed_release_has_no_sequence(tmp_path):
+    results = with_rise(tmp_path, 4, None)
+    assert results[4]["sequence"] is None
+    assert all(result["sequence"] is not None for index, result in enumerate(results) if index != 4)
+
+
+SEQUENCE_REFUSALS = {
+    "hold never opens":  ({(3, "hold_open"): None, (3, "hold_close"): None}, "the hold never opens"),
+    "missing aux":       ("v(aux)", "no vector v(aux)"),
+    "missing hold":      ("v(hold)", "no vector v(hold)"),
+}
+
+
+@pytest.mark.parametrize("name", SEQUENCE_REFUSALS)
+def test_sequence_refusals(tmp_path, name):
+    change, words = SEQUENCE_REFUSALS[name]
+    if isinstance(change, str):
+        names = tuple(vector for vector in register.VECTORS + register.SEQUENCE if vector != change)
+        path = write_record(tmp_path / "register.txt", names=names)
+    else:
+        path = write_record(tmp_path / "register.txt", moved=change)
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        register.measure_record(path)
+
+
+def test_garbled_sequence_column_fails(tmp_path):
+    path = write_record(tmp_path / "register.txt")
+    head, first, second, *rest = path.read_text().splitlines()
+    fields = second.split()
+    fields[-1] = "high"
+    path.write_text("\n".join([head, first, " ".join(fields), *rest]) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        register.measure_record(path)
 
 
 # ----------------------------------------------------------------------
@@ -239,15 +410,15 @@ def spoiled_pd(level):
 
 
 def early_assertion(time, vectors):
-    """pd asserted near 7 us, before the rise expected after the release at 6.005 us."""
-    vectors["v(pd)"] = np.where((time >= 7.0) & (time < 10.4), VDD, vectors["v(pd)"])
+    """pd asserted near 6 us, before the rise expected after the release at 5.0055 us."""
+    vectors["v(pd)"] = np.where((time >= 6.0) & (time < 8.4), VDD, vectors["v(pd)"])
 
 
 REFUSALS = {
     "never released":   ({"spoil": spoiled_pd(VDD)}, "never released"),
     "not asserted":     ({"spoil": spoiled_pd(0.0)}, "not asserted"),
-    "short record":     ({"end": 38.0}, "record ends"),
-    "early assertion":  ({"spoil": early_assertion}, "asserted again at 6.9950 us"),
+    "short record":     ({"end": 95.8}, "record ends"),
+    "early assertion":  ({"spoil": early_assertion}, "asserted again at 5.99"),
     "missing vector":   ({"names": ("v(pd)", "v(phi1)", "v(q2)")}, "no vector v(phi2)"),
     "q2 starts high":   ({"spoil": lambda time, vectors: vectors["v(q2)"].__setitem__(0, VDD)}, "q2 starts high"),
     "phi1 starts high": ({"spoil": lambda time, vectors: vectors["v(phi1)"].__setitem__(0, VDD)}, "phi1 starts high"),
@@ -262,9 +433,9 @@ def test_record_refusals(tmp_path, name):
         register.measure_record(path)
 
 
-@pytest.mark.parametrize("count", [7, 9])
+@pytest.mark.parametrize("count", [23, 25])
 def test_release_count_held(tmp_path, count):
-    with pytest.raises(MeasureError, match=f"released 8 times, expected {count}"):
+    with pytest.raises(MeasureError, match=f"released 24 times, expected {count}"):
         register.measure_record(write_record(tmp_path / "register.txt"), count)
 
 
@@ -304,16 +475,17 @@ def test_corner_header_refusals(header, process, words):
 
 def test_deck_step_set():
     deck = (ROOT / register.DECK).read_text()
-    assert re.search(r"^tran 1n 40u 0 5n$", deck, re.M)
-    assert re.search(r"^tran 1n 40u 0 1n$", register.deck_text(deck, "1n"), re.M)
+    assert re.search(r"^tran 1n 97u 0 5n$", deck, re.M)
+    assert re.search(r"^tran 1n 97u 0 1n$", register.deck_text(deck, "1n"), re.M)
     assert f"{register.end_us():g}u" in re.search(r"^tran .*$", deck, re.M)[0]
 
 
 @pytest.mark.parametrize("deck, step, words", [
-    ("tran 1n 40u 0 5n\n", "5ns", "not a number of ns"),
-    ("tran 1n 40u 0 5n\n", "", "not a number of ns"),
+    ("tran 1n 97u 0 5n\n", "5ns", "not a number of ns"),
+    ("tran 1n 97u 0 5n\n", "", "not a number of ns"),
     ("* no transient\n", "5n", "no single"),
-    ("tran 1n 40u 0 5n\ntran 1n 40u 0 5n\n", "5n", "no single"),
+    ("tran 1n 97u 0 5n\ntran 1n 97u 0 5n\n", "5n", "no single"),
+    ("tran 1n 40u 0 5n\n", "5n", "stops at 40u, the stimulus at 97u"),
 ])
 def test_deck_refusals(deck, step, words):
     with pytest.raises(MeasureError, match=re.escape(words)):
@@ -392,6 +564,22 @@ def test_sweep_clear_edge(tmp_path, late, cleared):
     results = pdsweep.measure(write_sweep(tmp_path / "pd_sweep.txt", falls=falls), 8, SWEEP_END)
     assert results[6]["cleared"] is cleared
     assert sum(not result["cleared"] for result in results) == (0 if cleared else 1)
+
+
+def test_sweep_q2_at_half_supply_not_running(tmp_path):
+    """q2 held exactly at half the supply through an assertion counts as not running there."""
+    path = write_sweep(tmp_path / "pd_sweep.txt")
+    names, *rows = path.read_text().splitlines()
+    held = []
+    for row in rows:
+        fields = row.split()
+        if 19.0 <= float(fields[0]) * 1e6 <= SWEEP_ASSERTIONS[4] + 0.005:
+            fields[2] = f"{VDD / 2:.12e}"
+        held.append(" ".join(fields))
+    path.write_text("\n".join([names] + held) + "\n")
+    results = pdsweep.measure(path, 8, SWEEP_END)
+    assert [result["running"] for result in results] == [True, True, True, True, False, True, True, True]
+    assert all(result["cleared"] for result in results)
 
 
 def test_sweep_figures_printed(tmp_path):

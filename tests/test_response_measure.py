@@ -175,6 +175,13 @@ def test_worst_tone_picked_either_way(first, second):
     assert f"  worst gain at bin {gain_bin}, worst phase at bin {phase_bin}" in lines
 
 
+def test_coefficient_window_listed():
+    """The listing gives the window as k scipy less and plus the rounding error of n/m."""
+    _, lines = response.measure(*section(K), 9, 14, K_SCIPY, CONDITIONS)
+    assert f"  k scipy {K_SCIPY:.6f}, window 0.641517 to 0.642857" in lines
+    assert f"{K_SCIPY + BAND:.6f}" == f"{K:.6f}" == "0.642857"
+
+
 # ----------------------------------------------------------------------
 # Figures either side of the limits
 # ----------------------------------------------------------------------
@@ -392,6 +399,12 @@ def test_record_without_harmonic_power_refused():
         thd.thd_db(y, tone_bin=thd.RECORD // 4, harmonics=(2,))
 
 
+def test_tone_on_the_nyquist_bin_refused():
+    """A tone on the Nyquist bin lies outside the open range of tone bins."""
+    with pytest.raises(MeasureError, match="the tone bin 128 must lie between 0 and 128 exclusive"):
+        thd.harmonic_bins(thd.RECORD // 2, thd.RECORD, harmonics=())
+
+
 def test_thd_refusals():
     with pytest.raises(MeasureError, match="a record of 255 samples, expected 256"):
         thd.thd_db(thd_record({2: -70}, length=255))
@@ -424,6 +437,14 @@ def test_fourier_thd_by_hand():
     magnitudes = {line: 0.0 for line in range(151)}
     magnitudes.update({15: 0.3, 30: 0.3 * 10 ** -3.5, 45: 0.3e-3})
     assert thd.thd_fourier_db(magnitudes) == pytest.approx(10 * math.log10(1e-7 + 1e-6))
+
+
+def test_fourier_table_without_harmonic_power_refused():
+    """A fourier table of a pure sine, with every harmonic line at zero, is refused."""
+    magnitudes = {line: 0.0 for line in range(151)}
+    magnitudes[15] = 0.3
+    with pytest.raises(MeasureError, match="no harmonic power in the fourier table"):
+        thd.thd_fourier_db(magnitudes)
 
 
 def test_fourier_table_short_of_a_line():

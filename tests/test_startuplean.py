@@ -54,6 +54,21 @@ def write_lean(folder, vos=3e-3, held=HELD, ratio=K, supply_ua=120.0, end=END, i
     return path
 
 
+def with_vectors(path, vectors):
+    """The record with some vectors replaced by functions of time in us, written to full precision."""
+    names, *rows = path.read_text().splitlines()
+    index = {name: i for i, name in enumerate(names.split())}
+    changed = []
+    for row in rows:
+        fields = row.split()
+        t = float(fields[0]) * 1e6
+        for name, value in vectors.items():
+            fields[index[name]] = repr(float(value(t)))
+        changed.append(" ".join(fields))
+    path.write_text("\n".join([names] + changed) + "\n")
+    return path
+
+
 def hand_settle(vos, held=HELD):
     """First read from which both outputs stay within the band of their steady values, from the release."""
     reads = [period + fraction for period in range(2, 11) for fraction in (0.48, 0.98) if RELEASE < period + fraction <= END]
@@ -118,6 +133,15 @@ def test_input_held_within_a_millivolt(tmp_path, step_mv, moves):
         startuplean.measure(path)
 
 
+def test_input_moving_by_exactly_a_millivolt_held(tmp_path):
+    """An input that moves by exactly 1e-3 V between the reads still counts as held."""
+    assert 0.001 - 0.0 == 1e-3
+    path = with_vectors(write_lean(tmp_path, 1e-3), {"v(inp)": lambda t: 0.001 if t >= 6.0 else 0.0,
+                                                     "v(inn)": lambda t: 0.0})
+    _, lines = startuplean.measure(path)
+    assert lines[0].endswith("held input 1.00 mV")
+
+
 @pytest.mark.parametrize("reads", [[0.1, 0.2, 0.4], [0.1, 0.2, 0.1], [0.1, 0.12, 0.139]])
 def test_reads_that_do_not_converge(reads):
     assert startuplean.steady_differential(reads, 1e-6, K) is None
@@ -160,6 +184,20 @@ def test_lower_output_settles_last_in_either_order(tmp_path, held, late):
     settles = dict(re.findall(r"(\w) (\d+\.\d+) us", lines[1]))
     assert float(settles[late]) > float(settles["n" if late == "p" else "p"])
     assert figures["settle_us"] == pytest.approx(float(settles[late]))
+
+
+def test_common_mode_drift_at_the_limit_settles(tmp_path):
+    """A common-mode step of exactly DRIFT times the band of the last read still counts as settled."""
+    band, step, common = 2 ** -7, 2 ** -10, 0.5
+    assert step == startuplean.DRIFT * band * common
+
+    # Step between the reads at 8.98 and 9.98 us, so only the phase at 0.98 sees it
+    moved = lambda t: step if t < 9.2 else 0.0
+    path = with_vectors(write_lean(tmp_path, 0.0), {"v(outp)": lambda t: common + 0.125 + moved(t),
+                                                    "v(outn)": lambda t: common - 0.125 + moved(t)})
+    figures, lines = startuplean.measure(path, band=band)
+    assert "no steady value" not in lines[-1]
+    assert figures["settle_us"] < END - RELEASE
 
 
 def test_growing_reads_never_settle(tmp_path):

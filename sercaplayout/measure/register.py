@@ -18,17 +18,21 @@ from sercaplayout.measure.spiceout import MeasureError
 PROCESSES    = ("tt", "ff", "ss", "fs", "sf")
 TEMPERATURES = (-40.0, 27.0, 85.0)
 VECTORS      = ("v(pd)", "v(phi1)", "v(phi2)", "v(q2)")
+SEQUENCE     = ("v(hold)", "v(halt)", "v(aux)")
 RECORD       = "register.txt"
 DECK         = "benches/register.sp"
+DUT          = "benches/register_dut.inc"
 
 PERIOD_US    = 1.0
 EDGE_US      = 0.001
 PHI1         = (0.010, 0.489)     # start of the rise and of the fall, fraction of the period
 PHI2         = (0.510, 0.989)
-SEGMENT      = 5                  # periods from one assertion of pd to the next
+SEGMENT      = 4                  # periods from one assertion of pd to the next
 ASSERT_AT    = 0.3                # fraction of the first period of a segment
 RISE_WINDOW  = 0.5                # periods after the expected phi2 edge in which q2 must rise
 EARLY_US     = 0.002              # q2 may rise this much before phi2 crosses half VDD
+MAX_SKEW_NS  = 10.0               # a complement moved further crosses into the other phase's gap
+RUN_TIMEOUT  = 900                # s for one corner's transient, which takes 40 to 90 s on an idle core
 
 MOS_SECTION  = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_)(tt|ff|ss|fs|sf)(\S*)[ \t]*$", re.M)
 DIO_SECTION  = re.compile(r"^(\.lib\s+\S*cornerDIO\.lib\s+dio_)(tt|ff|ss)(\S*)[ \t]*$", re.M)
@@ -47,16 +51,27 @@ class Release:
 
 # both gaps, early, inside and late in each phase, the skew either way
 RELEASES = (Release(0.000, 0.0), Release(0.005, 0.5), Release(0.250, -0.5), Release(0.470, 0.0),
-            Release(0.495, 0.5), Release(0.500, -0.5), Release(0.750, 0.0), Release(0.995, 0.5))
+            Release(0.495, 0.5), Release(0.500, -0.5), Release(0.750, 0.0), Release(0.995, 0.5),
+            # near every phase edge, inside each phase and in both gaps, 1 ns late and early
+            Release(0.012, 1.0), Release(0.012, -1.0), Release(0.250, 1.0), Release(0.250, -1.0),
+            Release(0.488, 1.0), Release(0.488, -1.0), Release(0.4995, 1.0), Release(0.4995, -1.0),
+            Release(0.512, 1.0), Release(0.512, -1.0), Release(0.750, 1.0), Release(0.750, -1.0),
+            Release(0.988, 1.0), Release(0.988, -1.0), Release(0.9995, 1.0), Release(0.9995, -1.0))
 
 
-def release_instants(releases=RELEASES):
+def skewed(skew_ns, releases=RELEASES):
+    """The same releases with every complement moved by skew_ns."""
+    return tuple(Release(release.fraction, skew_ns) for release in releases)
+
+
+def release_instants(releases=RELEASES, segment=SEGMENT):
     """Instant of each release in us: one segment each, pd asserted in the period before."""
-    return [(index * SEGMENT + 1 + release.fraction) * PERIOD_US for index, release in enumerate(releases)]
+    return [(index * segment + 1 + release.fraction) * PERIOD_US for index, release in enumerate(releases)]
 
 
-def end_us(releases=RELEASES):
-    return len(releases) * SEGMENT * PERIOD_US
+def end_us(releases=RELEASES, segment=SEGMENT):
+    """One period past the last segment, which the rise after a release in the gap before phi1 needs."""
+    return (len(releases) * segment + 1) * PERIOD_US
 
 
 # ----------------------------------------------------------------------
@@ -67,35 +82,36 @@ def _pwl(points):
     return " ".join(f"{time:.6f}u {level}" for time, level in points)
 
 
-def phase_points(window, inverted, releases=RELEASES):
+def phase_points(window, inverted, releases=RELEASES, segment=SEGMENT):
     """Breakpoints of one phase, or of its complement with the skew of each segment."""
     high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
     points = [(0.0, low)]
     for index, release in enumerate(releases):
         shift = release.skew_ns * 1e-3 if inverted else 0.0
-        for period in range(index * SEGMENT, (index + 1) * SEGMENT):
+        last = (index + 1) * segment + (1 if index == len(releases) - 1 else 0)
+        for period in range(index * segment, last):
             rise, fall = ((period + fraction) * PERIOD_US + shift for fraction in window)
             points += [(rise, low), (rise + EDGE_US, high), (fall, high), (fall + EDGE_US, low)]
     return points
 
 
-def pd_points(releases=RELEASES):
+def pd_points(releases=RELEASES, segment=SEGMENT):
     points = [(0.0, "{vdd}")]
-    for index, instant in enumerate(release_instants(releases)):
+    for index, instant in enumerate(release_instants(releases, segment)):
         if index:
-            asserted = (index * SEGMENT + ASSERT_AT) * PERIOD_US
+            asserted = (index * segment + ASSERT_AT) * PERIOD_US
             points += [(asserted, "0"), (asserted + EDGE_US, "{vdd}")]
         points += [(instant, "{vdd}"), (instant + EDGE_US, "0")]
     return points
 
 
-def stimulus_text(releases=RELEASES):
+def stimulus_text(releases=RELEASES, segment=SEGMENT):
     """Sources of the phases and of pd."""
     lines = ["* phases and pd of the register bench, written by sercaplayout.measure.register"]
     for name, node, window, inverted in (("Vp1", "phi1", PHI1, False), ("Vp1b", "phi1_b", PHI1, True),
                                          ("Vp2", "phi2", PHI2, False), ("Vp2b", "phi2_b", PHI2, True)):
-        lines.append(f"{name} {node} 0 pwl({_pwl(phase_points(window, inverted, releases))})")
-    lines.append(f"Vpd pd 0 pwl({_pwl(pd_points(releases))})")
+        lines.append(f"{name} {node} 0 pwl({_pwl(phase_points(window, inverted, releases, segment))})")
+    lines.append(f"Vpd pd 0 pwl({_pwl(pd_points(releases, segment))})")
     return "\n".join(lines) + "\n"
 
 
@@ -120,10 +136,44 @@ def expected_rise(release_us, phi1_rises, phi2_rises):
     return edges[1] if len(edges) > 1 else None
 
 
+def sequence(release, stop, time, hold, halt, aux, half, name):
+    """Decoded order after one release: the hold opens, aux opens the storage switches, the hold closes.
+
+    Times in ns: aux_to_hold from the storage switches opening to the hold closing, halt_lead from
+    the rise of halt to the hold opening, halt_lag from the storage switches opening to the fall of
+    halt, and halt_after_hold from the hold closing to the fall of halt. The nulling lasts from the
+    hold opening to the storage switches opening, and halt, high from its rise to its first fall,
+    covers it where halt_lead and halt_lag are both positive.
+    """
+    def first(edges, after):
+        found = edges[(edges > after) & (edges < stop)]
+        return found[0] if len(found) else None
+
+    where = f"{name}: release at {release:.4f} us"
+    hold_open = first(crossings(time, hold, half, False), release)
+    if hold_open is None:
+        raise MeasureError(f"{where}: the hold never opens")
+    hold_close = first(crossings(time, hold, half, True), hold_open)
+    if hold_close is None:
+        raise MeasureError(f"{where}: the hold opens at {hold_open:.4f} us and never closes")
+    aux_open = first(crossings(time, aux, half, False), release)
+    if aux_open is None:
+        raise MeasureError(f"{where}: aux has no falling edge, so the storage switches never open")
+    halt_rise = first(crossings(time, halt, half, True), release)
+    if halt_rise is None:
+        raise MeasureError(f"{where}: halt never rises")
+    halt_fall = first(crossings(time, halt, half, False), halt_rise)
+    if halt_fall is None:
+        raise MeasureError(f"{where}: halt rises at {halt_rise:.4f} us and never falls")
+
+    return {"aux_to_hold_ns": (hold_close - aux_open) * 1e3, "halt_lead_ns": (hold_open - halt_rise) * 1e3,
+            "halt_lag_ns": (halt_fall - aux_open) * 1e3, "halt_after_hold_ns": (halt_fall - hold_close) * 1e3}
+
+
 def measure_record(path, count=len(RELEASES)):
-    """Per release: its instant, the expected and the actual rise of q2, both delays and the verdict."""
+    """Per release: its instant, the expected and the actual rise of q2, both delays, the verdict and the sequence."""
     names, data = spiceout.read_wrdata(path)
-    pd, phi1, phi2, q2 = (spiceout.column(names, data, name, path) for name in VECTORS)
+    pd, phi1, phi2, q2, hold, halt, aux = (spiceout.column(names, data, name, path) for name in VECTORS + SEQUENCE)
     time = data[:, 0] * 1e6
     name = Path(path).name
 
@@ -165,8 +215,12 @@ def measure_record(path, count=len(RELEASES)):
             int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= rise + EARLY_US)))
         failed = (np.interp(release, time, q2) > half or rise is None or len(falls) > 0
                   or not expected - EARLY_US <= rise < expected + RISE_WINDOW * PERIOD_US)
+
+        # The sequence is judged only where q2 came on time, since a failed release has none.
+        order = None if failed else sequence(release, rise, time, hold, halt, aux, half, name)
         results.append({"release_us": release, "rise_us": rise, "delay": delay, "failed": bool(failed),
-                        "expected": int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= expected)))})
+                        "expected": int(np.count_nonzero((phi2_rises > release) & (phi2_rises <= expected))),
+                        "sequence": order})
     return results
 
 
@@ -188,12 +242,16 @@ def corner_header(header, process, temperature):
     return TEMP_LINE.sub(f".temp {temperature:g}", text)
 
 
-def deck_text(deck, max_step):
-    """The bench deck with the maximum step of its transient set."""
+def deck_text(deck, max_step, releases=RELEASES, segment=SEGMENT):
+    """The bench deck with the maximum step of its transient set and its stop held to the stimulus."""
     if not STEP_VALUE.fullmatch(max_step):
         raise MeasureError(f"maximum step '{max_step}' is not a number of ns or ps, as 5n")
-    if len(TRAN_LINE.findall(deck)) != 1:
+    found = TRAN_LINE.findall(deck)
+    if len(found) != 1:
         raise MeasureError("the deck has no single 'tran TSTEP TSTOP TSTART TMAX' line")
+    stop = found[0][0].split()[2]
+    if stop != f"{end_us(releases, segment):g}u":
+        raise MeasureError(f"the deck's transient stops at {stop}, the stimulus at {end_us(releases, segment):g}u")
     return TRAN_LINE.sub(lambda found: found[1] + max_step, deck)
 
 
@@ -210,7 +268,7 @@ def summarise(runs):
     if not runs:
         raise MeasureError("no corner was run")
     lines = ["register releases: release instant in us, phi2 edges to the rise of q2 (expected)"]
-    failed, delays = 0, []
+    failed, delays, orders = 0, [], []
     for name, results in runs.items():
         if not results:
             raise MeasureError(f"{name}: no release in the record")
@@ -222,25 +280,37 @@ def summarise(runs):
             failed += result["failed"]
             if result["delay"] is not None:
                 delays.append(result["delay"])
+            if result.get("sequence") is not None:
+                orders.append((name, result["release_us"], result["sequence"]))
         lines.append(f"  {name:9s} " + " ".join(words))
     figures = {"failed_releases": failed, "releases": sum(len(results) for results in runs.values())}
     if delays:
         figures["delay_periods_min"] = min(delays)
         figures["delay_periods_max"] = max(delays)
+
+    # Decoded sequence, least over every release that came on time
+    if orders:
+        lines.append("decoded sequence: least time in ns, at the run and release where it came")
+        for key in ("aux_to_hold_ns", "halt_lead_ns", "halt_lag_ns", "halt_after_hold_ns"):
+            name, release, order = min(orders, key=lambda entry: entry[2][key])
+            figures[f"{key}_min"] = round(order[key], 4)
+            lines.append(f"  {key:18s} {order[key]:9.4f}  {name} {release:.3f} us")
+        figures["halt_uncovered"] = sum(1 for _, _, order in orders
+                                        if not (order["halt_lead_ns"] > 0 and order["halt_lag_ns"] > 0))
     return figures, lines
 
 
-def run_corner(folder, deck, header, netlist, process, temperature, max_step):
+def run_corner(folder, deck, header, netlist, process, temperature, max_step, releases=RELEASES):
     """Run the deck at one process corner and temperature; the results of its releases."""
     run_dir = Path(folder) / label(process, temperature)
-    files = {Path(deck).name: deck_text(spiceout.read_text(deck, "bench deck"), max_step),
+    files = {Path(deck).name: deck_text(spiceout.read_text(deck, "bench deck"), max_step, releases),
              "header.spice": corner_header(header, process, temperature), "cells.spice": netlist,
-             "stimulus.spice": stimulus_text()}
+             "stimulus.spice": stimulus_text(releases), Path(DUT).name: spiceout.read_text(DUT, "bench circuit")}
     try:
-        ngspice.run(deck, run_dir, files, ())
+        ngspice.run(deck, run_dir, files, (), timeout=RUN_TIMEOUT)
     except ngspice.SimulationError as error:
         raise MeasureError(f"{label(process, temperature)}: {error}") from None
-    return measure_record(run_dir / RECORD)
+    return measure_record(run_dir / RECORD, len(releases))
 
 
 def _words(text, kind):
@@ -259,6 +329,8 @@ def main(argv=None):
     parser.add_argument("--processes", type=lambda text: _words(text, str), default=PROCESSES)
     parser.add_argument("--temperatures", type=lambda text: _words(text, float), default=TEMPERATURES)
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    parser.add_argument("--skew", type=float, default=None,
+                        help="every complement moved by this many ns, late (+) or early (-), in place of the list's")
     args = parser.parse_args(argv)
     try:
         folder = spiceout.run_folder()
@@ -271,9 +343,13 @@ def main(argv=None):
             raise MeasureError("a process corner or temperature is named twice")
         if args.jobs < 1:
             raise MeasureError(f"--jobs must be 1 or more, not {args.jobs}")
+        if args.skew is not None and not abs(args.skew) <= MAX_SKEW_NS:
+            raise MeasureError(f"--skew {args.skew:g} ns is past the {MAX_SKEW_NS:g} ns that the phase gaps allow")
+        releases = RELEASES if args.skew is None else skewed(args.skew)
         pairs = [(process, temperature) for process in args.processes for temperature in args.temperatures]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            done = [pool.submit(run_corner, folder, args.deck, header, netlist, process, temperature, args.max_step)
+            done = [pool.submit(run_corner, folder, args.deck, header, netlist, process, temperature, args.max_step,
+                                releases)
                     for process, temperature in pairs]
             runs = {label(*pair): future.result() for pair, future in zip(pairs, done)}
         figures, lines = summarise(runs)

@@ -50,7 +50,11 @@ ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
 --schematic --corner ss` runs one bench while sizing. `signoff/corners.toml`
 includes that configuration and adds the fs and sf corners for such
 by-hand runs, and CI never runs it. The register bench sweeps tt, ff, ss, fs
-and sf at -40, 27 and 85 C by itself within the sign-off. Rows with
+and sf at -40, 27 and 85 C by itself within the sign-off. It releases pd
+24 times a run, inside each phase with the outside phase complements 1 ns
+late and early, and times the decoded hold, halt and aux as well as q2;
+`python -m sercaplayout.measure.register --skew NS` moves every
+complement by NS for a by-hand skew sweep. Rows with
 `samples` run under the kit's mismatch models with fixed seeds, and
 `signoff sim ... --samples N` does the same by hand. For a split Monte
 Carlo, `python -m sercaplayout.mismatch --keep GROUP` rewrites the
