@@ -494,7 +494,39 @@ power-down current, charge injection alone, the glitch widths at the
 phase edges, leakage mismatch, or pd asserted during the nulling (read
 from the logic only).
 
-10. Hand arithmetic
+10. Review of the register's clock skew and the supply's spread
+===============================================================
+
+Review runs of the register with its outside complements skewed by 1 ns
+found a race that releases one period early, and runs that stop ngspice
+at a 5 ns step. The plan changed in sections 4.6 and 5, and one reviewer
+who had no part in it raised findings G1 to G4 (Design review of the
+first-release plan, section "Review of the register's clock skew and the
+supply's spread"). G2 and G3 concern the bias and belong to the bias
+repair. The table below gives G1 and G4 with the runs that cover them
+(doc/ota.rst, section 3.10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 25 35
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run, and status
+   * - G1
+     - high
+     - Latches on alternating phases, the first remedy, release one period late for a pd that falls in the gap before phi1. With the outside complements, X0 and X1 were both open for the length of a phi1_b lag at the fall of phi1.
+     - The register makes its own complements of phi1 and phi2 (ck1_b, ck2_b), and aux takes ck2_b. The latch's clocked keeper was replaced by a static one of long devices with a clear device on pd, because the clocked keeper's floating stack nodes stopped ngspice on ck1_b at a 5 ns step.
+     - The register bench with 24 releases, inside each phase with phi_b 1 ns late and early, at five corners and three temperatures: 45 of 360 releases one period early on the netlist of commit b0119d5, none on commit 77444c2 (rows register_releases, register_sequence and register_halt). The review's stimulus runs through at 5 and 1 ns at tt and 27 C and at tt and -40 C (``tests/test_ota.py::test_review_register_stimulus_runs_through``).
+   * - G4
+     - low
+     - aux was decoded from the outside phi2_b, and halt rises a decode delay after m1.
+     - aux takes ck2_b. The phase gates stay as they are.
+     - The register bench's decoded-sequence figures at 5 and 1 ns (doc/ota.rst, section 3.10): the storage switches open 21.1 ns or more before the hold closes, and halt covers every nulling interval.
+
+11. Hand arithmetic
 ===================
 
 

@@ -73,10 +73,12 @@ XMp3 z a2 VDD VDD sg13_lv_pmos w={{ota.logic_p.w}}u l={{ota.logic_p.l}}u ng=1
 * Every latch is clocked from phi1, phi2 and their complements made here.
 * The complements from outside may lag or lead by a nanosecond, and a lag
 * of phi1_b left X0 and X1 open together at the fall of phi1, so that a
-* release inside phi1 passed both latches at once.
+* release inside phi1 passed both latches at once. Each complement is a
+* NOR with pd, the pd device at the rail, because the phases keep running
+* in power-down and an inverter would draw VDD current at every edge.
 .subckt ota_register pd phi1 phi2 q2 rst hold hold_b halt halt_b aux aux_b VDD VSS
-XIc1 phi1  ck1_b VDD VSS ota_inv
-XIc2 phi2  ck2_b VDD VSS ota_inv
+XC1 pd    phi1 ck1_b VDD VSS ota_nor2
+XC2 pd    phi2 ck2_b VDD VSS ota_nor2
 XI0 pd    pd_r VDD VSS ota_inv
 X0 pd_r m0 ck1_b phi1  pd VDD VSS ota_latch
 X1 m0   m1 phi1  ck1_b pd VDD VSS ota_latch

@@ -108,7 +108,8 @@ def sequence_edges(rises, moved):
             edges["halt"].append(asserted)
             continue
         for name, offset in (("halt_rise", HALT_RISE), ("halt_fall", HALT_FALL)):
-            edges["halt"].append(at(name, offset))
+            if at(name, offset) is not None:
+                edges["halt"].append(at(name, offset))
         edges["halt"].append(asserted)
         for name, offset in (("hold_open", HOLD_OPEN), ("hold_close", HOLD_CLOSE)):
             if at(name, offset) is not None:
@@ -343,6 +344,8 @@ def test_failed_release_has_no_sequence(tmp_path):
 
 SEQUENCE_REFUSALS = {
     "hold never opens":  ({(3, "hold_open"): None, (3, "hold_close"): None}, "the hold never opens"),
+    "hold never closes": ({(3, "hold_close"): 15.9}, "the hold opens and never closes"),
+    "halt never falls":  ({(6, "halt_fall"): None}, "halt rises and never falls"),
     "missing aux":       ("v(aux)", "no vector v(aux)"),
     "missing hold":      ("v(hold)", "no vector v(hold)"),
 }

@@ -150,24 +150,21 @@ def sequence(release, stop, time, hold, halt, aux, half, name):
         return found[0] if len(found) else None
 
     where = f"{name}: release at {release:.4f} us"
-    hold_open = first(crossings(time, hold, half, False), release)
-    if hold_open is None:
-        raise MeasureError(f"{where}: the hold never opens")
-    hold_close = first(crossings(time, hold, half, True), hold_open)
-    if hold_close is None:
-        raise MeasureError(f"{where}: the hold opens at {hold_open:.4f} us and never closes")
-    aux_open = first(crossings(time, aux, half, False), release)
-    if aux_open is None:
-        raise MeasureError(f"{where}: aux has no falling edge, so the storage switches never open")
-    halt_rise = first(crossings(time, halt, half, True), release)
-    if halt_rise is None:
-        raise MeasureError(f"{where}: halt never rises")
-    halt_fall = first(crossings(time, halt, half, False), halt_rise)
-    if halt_fall is None:
-        raise MeasureError(f"{where}: halt rises at {halt_rise:.4f} us and never falls")
+    at = {"release": release}
+    for key, wave, rising, after, missing in (
+            ("hold_open",  hold, False, "release",   "the hold never opens"),
+            ("hold_close", hold, True,  "hold_open", "the hold opens and never closes"),
+            ("aux_open",   aux,  False, "release",   "aux has no falling edge, so the storage switches never open"),
+            ("halt_rise",  halt, True,  "release",   "halt never rises"),
+            ("halt_fall",  halt, False, "halt_rise", "halt rises and never falls")):
+        at[key] = first(crossings(time, wave, half, rising), at[after])
+        if at[key] is None:
+            raise MeasureError(f"{where}: {missing}")
 
-    return {"aux_to_hold_ns": (hold_close - aux_open) * 1e3, "halt_lead_ns": (hold_open - halt_rise) * 1e3,
-            "halt_lag_ns": (halt_fall - aux_open) * 1e3, "halt_after_hold_ns": (halt_fall - hold_close) * 1e3}
+    return {"aux_to_hold_ns":     (at["hold_close"] - at["aux_open"]) * 1e3,
+            "halt_lead_ns":       (at["hold_open"] - at["halt_rise"]) * 1e3,
+            "halt_lag_ns":        (at["halt_fall"] - at["aux_open"]) * 1e3,
+            "halt_after_hold_ns": (at["halt_fall"] - at["hold_close"]) * 1e3}
 
 
 def measure_record(path, count=len(RELEASES)):

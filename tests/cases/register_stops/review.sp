@@ -19,6 +19,7 @@ VDD  vdd 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 tran 1n 81u 0 5n
 wrdata register.txt v(pd) v(phi1) v(phi2) v(q2) v(hold) v(halt) v(aux)
 .endc
