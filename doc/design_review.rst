@@ -518,8 +518,8 @@ repair. The table below gives G1 and G4 with the runs that cover them
    * - G1
      - high
      - Latches on alternating phases, the first remedy, release one period late for a pd that falls in the gap before phi1. With the outside complements, X0 and X1 were both open for the length of a phi1_b lag at the fall of phi1.
-     - The register makes its own complements of phi1 and phi2 (ck1_b, ck2_b), and aux takes ck2_b. The latch's clocked keeper was replaced by a static one of long devices with a clear device on pd, because the clocked keeper's floating stack nodes stopped ngspice on ck1_b at a 5 ns step.
-     - The register bench with 24 releases, inside each phase with phi_b 1 ns late and early, at five corners and three temperatures: 45 of 360 releases one period early on the netlist of commit b0119d5, none on commit 77444c2 (rows register_releases, register_sequence and register_halt). The review's stimulus runs through at 5 and 1 ns at tt and 27 C and at tt and -40 C (``tests/test_ota.py::test_review_register_stimulus_runs_through``).
+     - The register makes its own complements of phi1 and phi2 (ck1_b, ck2_b), each a NOR with pd so that the running phases draw no VDD current in power-down, and aux takes ck2_b. The latch's clocked keeper was replaced by a static one of long devices with a clear device on pd, because the clocked keeper's floating stack nodes stopped ngspice on ck1_b at a 5 ns step.
+     - The register bench with 24 releases, inside each phase with phi_b 1 ns late and early, at five corners and three temperatures: 45 of 360 releases one period early on the netlist of commit b0119d5, none on commit 4b76fe0 (rows register_releases, register_sequence and register_halt). The review's stimulus runs through at 5 and 1 ns at tt and 27 C and at tt and -40 C (``tests/test_ota.py::test_review_register_stimulus_runs_through``). doc/ota.rst, section 3.10.
    * - G4
      - low
      - aux was decoded from the outside phi2_b, and halt rises a decode delay after m1.

@@ -385,14 +385,37 @@ def result(delay, failed, expected=2):
 def test_figures_in_both_orders(order):
     runs = {"a": [result(2, False), result(3, True)], "b": [result(None, True), result(4, True, 3)]}
     figures, lines = register.summarise({name: runs[name] for name in order})
-    assert figures == {"failed_releases": 3, "releases": 4, "delay_periods_min": 2, "delay_periods_max": 4}
+    assert figures == {"failed_releases": 3, "releases": 4, "stopped_runs": 0, "delay_periods_min": 2,
+                       "delay_periods_max": 4}
     assert [line.split()[0] for line in lines[1:]] == list(order)
     assert sum("FAILED" in line for line in lines) == 2
 
 
 def test_figures_without_any_rise():
     figures, _ = register.summarise({"tt_27C": [result(None, True)]})
-    assert figures == {"failed_releases": 1, "releases": 1}
+    assert figures == {"failed_releases": 1, "releases": 1, "stopped_runs": 0}
+
+
+@pytest.mark.parametrize("order", [("fs_85C", "ff_m40C"), ("ff_m40C", "fs_85C")])
+def test_stopped_run_fails_all_its_releases(order):
+    """A run that stopped counts every release as failed and is named, beside a run that came through."""
+    runs = {"fs_85C": [result(2, False), result(3, False, 3)],
+            "ff_m40C": register.stopped(register.RELEASES, "ngspice reported: timestep too small")}
+    figures, lines = register.summarise({name: runs[name] for name in order})
+    assert figures["failed_releases"] == len(register.RELEASES) and figures["stopped_runs"] == 1
+    assert figures["releases"] == len(register.RELEASES) + 2
+    stopped = [line for line in lines if "STOPPED" in line]
+    assert len(stopped) == 1 and stopped[0].split()[0] == "ff_m40C" and "timestep too small" in stopped[0]
+
+
+def test_run_that_stops_is_counted_not_raised(tmp_path, monkeypatch):
+    def stop(*args, **kwargs):
+        raise register.ngspice.SimulationError("ngspice reported: timestep too small")
+    monkeypatch.setattr(register.ngspice, "run", stop)
+    monkeypatch.chdir(ROOT)
+    results = register.run_corner(tmp_path, register.DECK, HEADER, "* empty\n", "ff", -40.0, "5n")
+    assert len(results) == len(register.RELEASES) and all(item["failed"] for item in results)
+    assert {item["stopped"] for item in results} == {"ngspice reported: timestep too small"}
 
 
 def test_summary_refusals():

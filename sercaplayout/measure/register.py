@@ -265,10 +265,16 @@ def summarise(runs):
     if not runs:
         raise MeasureError("no corner was run")
     lines = ["register releases: release instant in us, phi2 edges to the rise of q2 (expected)"]
-    failed, delays, orders = 0, [], []
+    failed, delays, orders, halted = 0, [], [], 0
     for name, results in runs.items():
         if not results:
             raise MeasureError(f"{name}: no release in the record")
+        reason = results[0].get("stopped")
+        if reason is not None:
+            lines.append(f"  {name:9s} STOPPED, {len(results)} releases failed: {reason}")
+            failed += len(results)
+            halted += 1
+            continue
         words = []
         for result in results:
             got = "none" if result["delay"] is None else str(result["delay"])
@@ -280,7 +286,8 @@ def summarise(runs):
             if result.get("sequence") is not None:
                 orders.append((name, result["release_us"], result["sequence"]))
         lines.append(f"  {name:9s} " + " ".join(words))
-    figures = {"failed_releases": failed, "releases": sum(len(results) for results in runs.values())}
+    figures = {"failed_releases": failed, "releases": sum(len(results) for results in runs.values()),
+               "stopped_runs": halted}
     if delays:
         figures["delay_periods_min"] = min(delays)
         figures["delay_periods_max"] = max(delays)
@@ -306,8 +313,14 @@ def run_corner(folder, deck, header, netlist, process, temperature, max_step, re
     try:
         ngspice.run(deck, run_dir, files, (), timeout=RUN_TIMEOUT)
     except ngspice.SimulationError as error:
-        raise MeasureError(f"{label(process, temperature)}: {error}") from None
+        return stopped(releases, str(error))
     return measure_record(run_dir / RECORD, len(releases))
+
+
+def stopped(releases, reason):
+    """Results of a run that stopped: every release counts as failed, since none was seen to come on time."""
+    return [{"release_us": instant, "rise_us": None, "delay": None, "failed": True, "expected": 0,
+             "sequence": None, "stopped": reason} for instant in release_instants(releases)]
 
 
 def _words(text, kind):
