@@ -524,7 +524,7 @@ repair. The table below gives G1 and G4 with the runs that cover them
      - low
      - aux was decoded from the outside phi2_b, and halt rises a decode delay after m1.
      - aux takes ck2_b. The phase gates stay as they are.
-     - The register bench's decoded-sequence figures at 5 and 1 ns (doc/ota.rst, section 3.10): the storage switches open 21.1 ns or more before the hold closes, and halt covers every nulling interval.
+     - The register bench's decoded-sequence figures (doc/ota.rst, section 3.10), rows register_sequence and register_halt: at 5 ns at the fifteen pairs on commit 4b76fe0 the storage switches open 21.13 ns or more before the hold closes, and halt covers every nulling interval; at 1 ns only tt at three temperatures was run on that commit (21.29 ns or more).
 
 11. Hand arithmetic
 ===================

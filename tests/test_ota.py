@@ -147,3 +147,28 @@ def test_review_register_stimulus_runs_through(tmp_path):
         runs = list(pool.map(lambda run: review_run(tmp_path, *run), REVIEW_RUNS))
     for (process, temperature, step), results in zip(REVIEW_RUNS, runs):
         assert [result["failed"] for result in results] == [False] * len(REVIEW_RELEASES), (temperature, step)
+
+
+# ----------------------------------------------------------------------
+# Register bench with every complement 4 ns late
+# ----------------------------------------------------------------------
+
+SKEW_STOP_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with every complement 4 ns late the register "
+                                   "bench stops at ff and -40 C at the assertion of pd at 8.3003 us (1 ns step) "
+                                   "on ck1_b (doc/ota.rst section 3.10, signoff/pending)")
+
+
+@SKEW_STOP_MISS
+def test_register_bench_runs_through_with_complements_4_ns_late(tmp_path):
+    """The register bench's releases with a skew of +4 ns run through at ff and -40 C at a 1 ns step."""
+    releases = register.skewed(4.0)
+    deck = ROOT / register.DECK
+    files = {deck.name: register.deck_text(deck.read_text(), "1n", releases),
+             "header.spice": register.corner_header(review_header(), "ff", -40.0),
+             "cells.spice": built(BUILD / "spice" / "ota.spice").read_text(),
+             "stimulus.spice": register.stimulus_text(releases),
+             "register_dut.inc": (ROOT / register.DUT).read_text()}
+    run_dir = tmp_path / "ff_m40C_1n"
+    spiceout.read_figures(ngspice.execute(deck, run_dir, files, timeout=900), [])
+    results = register.measure_record(run_dir / register.RECORD, len(releases))
+    assert [result["failed"] for result in results] == [False] * len(releases)

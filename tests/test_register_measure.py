@@ -487,6 +487,16 @@ def test_corner_header_sections_and_temperature():
     assert "mos_ss_mismatch" in text and "dio_ss" in text and ".temp 85\n" in text
 
 
+def test_corner_header_quoted_paths():
+    """A path in quotes, as ngspice allows, is found and kept as written."""
+    quoted = re.sub(r"^\.lib (\S+) ", r".lib '\1' ", HEADER, flags=re.M)
+    text = register.corner_header(quoted, "sf", 85)
+    assert "cornerMOSlv.lib' mos_sf\n" in text and "cornerDIO.lib' dio_tt\n" in text and "mos_tt" not in text
+    with pytest.raises(MeasureError, match="no cornerMOSlv.lib"):
+        register.corner_header(quoted.replace("cornerMOSlv.lib'", "cornerMOSlv.lib\"").replace(
+            "cornerMOShv.lib'", "cornerMOShv.lib\""), "sf", 85)
+
+
 @pytest.mark.parametrize("header, process, words", [
     (HEADER.replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib typical").replace("cornerMOShv.lib mos_tt", "x"),
      "tt", "no cornerMOSlv.lib"),

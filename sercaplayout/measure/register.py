@@ -34,8 +34,8 @@ EARLY_US     = 0.002              # q2 may rise this much before phi2 crosses ha
 MAX_SKEW_NS  = 10.0               # a complement moved further crosses into the other phase's gap
 RUN_TIMEOUT  = 900                # s for one corner's transient, which takes 40 to 90 s on an idle core
 
-MOS_SECTION  = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_)(tt|ff|ss|fs|sf)(\S*)[ \t]*$", re.M)
-DIO_SECTION  = re.compile(r"^(\.lib\s+\S*cornerDIO\.lib\s+dio_)(tt|ff|ss)(\S*)[ \t]*$", re.M)
+MOS_SECTION  = re.compile(r"^(\.lib\s+(['\"]?)\S*cornerMOS(?:lv|hv)\.lib\2\s+mos_)(tt|ff|ss|fs|sf)(\S*)[ \t]*$", re.M)
+DIO_SECTION  = re.compile(r"^(\.lib\s+(['\"]?)\S*cornerDIO\.lib\2\s+dio_)(tt|ff|ss)(\S*)[ \t]*$", re.M)
 TEMP_LINE    = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.M)
 TRAN_LINE    = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$", re.M)
 STEP_VALUE   = re.compile(r"\d+(\.\d+)?(n|p)")
@@ -234,8 +234,8 @@ def corner_header(header, process, temperature):
     if process not in PROCESSES:
         raise MeasureError(f"unknown process corner '{process}', expected one of {', '.join(PROCESSES)}")
     diode = process if process in ("ss", "ff") else "tt"
-    text = MOS_SECTION.sub(lambda found: f"{found[1]}{process}{found[3]}", header)
-    text = DIO_SECTION.sub(lambda found: f"{found[1]}{diode}{found[3]}", text)
+    text = MOS_SECTION.sub(lambda found: f"{found[1]}{process}{found[4]}", header)
+    text = DIO_SECTION.sub(lambda found: f"{found[1]}{diode}{found[4]}", text)
     return TEMP_LINE.sub(f".temp {temperature:g}", text)
 
 
