@@ -503,8 +503,8 @@ at a 5 ns step. The plan changed in sections 4.6 and 5, and one reviewer
 who had no part in it raised findings G1 to G4 (Design review of the
 first-release plan, section "Review of the register's clock skew and the
 supply's spread"). G2 and G3 concern the bias and belong to the bias
-repair. The table below gives G1 and G4 with the runs that cover them
-(doc/ota.rst, section 3.10).
+repair, which is still open. The table below gives each with the runs
+that cover it (doc/ota.rst, sections 3.10 and 3.11).
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +525,16 @@ repair. The table below gives G1 and G4 with the runs that cover them
      - aux was decoded from the outside phi2_b, and halt rises a decode delay after m1.
      - aux takes ck2_b. The phase gates stay as they are.
      - The register bench's decoded-sequence figures (doc/ota.rst, section 3.10), rows register_sequence and register_halt: at 5 ns at the fifteen pairs on commit 4b76fe0 the storage switches open 21.13 ns or more before the hold closes, and halt covers every nulling interval; at 1 ns only tt at three temperatures was run on that commit (21.29 ns or more).
+   * - G2
+     - high
+     - The supply's spread under mismatch comes from the whole constant-gm core and the master mirror: 8 of 40 samples over 150 uA at ff.
+     - Five times the gate area of the core's devices at the same W/L, with the copies that share their sizes. Not landed: candidates in copies of the tree stopped ngspice in one run each (doc/ota.rst, section 3.11).
+     - Open. Row supply_mismatch (40 samples at tt, ff and ss, at most 150 uA), unmet on the present netlist (164.56 uA at ff, sample 19; ``.ci/run`` of commit 0d28af8) and in signoff/pending. Split by group at ff: core 7.41 uA, master 1.95 uA, rest 0.61 uA of sigma, with hand estimates 12.2, 3.1 and 0.5 uA. The candidate gave 133.1, 143.3 and 122.8 uA at most at tt, ff and ss (doc/ota.rst, section 3.11).
+   * - G3
+     - medium
+     - Without mismatch the supply exceeds 150 uA at 85 C and at ff with the low resistor corner.
+     - The row holds the three sign-off corners at 27 C in every sample; the datasheet gives supply against temperature and resistor corner.
+     - The table of doc/ota.rst, section 3.11, from ``signoff sim signoff/rescorners.toml startup_lean`` at nine corners and three temperatures, before and for the first candidate; no row judges it. The datasheet is not built yet.
 
 11. Hand arithmetic
 ===================

@@ -51,6 +51,31 @@ def test_nulling_group_keeps_the_auxiliary_pair_and_its_storage():
     assert kept == {"XMx_p", "XMx_n", "XMx_t", "XMsx_p", "XMsx_n", "XCx_p", "XCx_n"}
 
 
+def kept_devices(text):
+    return {line.split()[0] for line in text.splitlines()
+            if any(model in line.split() for model in mismatch.KIT) and not line.endswith("mm_ok=0")}
+
+
+CORE   = {"XMc_p1", "XMc_p2", "XMc_n1", "XMc_n2", "XRc"}
+MASTER = {"XMm_n", "XMm_p"}
+
+
+@pytest.mark.parametrize("keep, devices", [("core", CORE), ("master", MASTER)])
+def test_bias_groups(keep, devices):
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    assert kept_devices(mismatch.limit(netlist, keep)) == devices
+
+
+def test_all_but_the_dropped_groups():
+    """keep all with drop switches off the dropped groups' devices and no other."""
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    everything = kept_devices(mismatch.limit(netlist, "all"))
+    assert CORE | MASTER < everything and len(everything) > 100
+    assert kept_devices(mismatch.limit(netlist, "all", ("core", "master"))) == everything - CORE - MASTER
+    assert kept_devices(mismatch.limit(netlist, "all", ("master",))) == everything - MASTER
+    assert switched_off(mismatch.limit(SMALL, "all")) == []
+
+
 # ----------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------
@@ -66,6 +91,23 @@ def test_nulling_group_keeps_the_auxiliary_pair_and_its_storage():
 def test_refusals(text, keep, words):
     with pytest.raises(MismatchError, match=words):
         mismatch.limit(text, keep)
+
+
+@pytest.mark.parametrize("keep, drop, words", [
+    ("all",  ("nogroup",),        "no device group 'nogroup' to drop"),
+    ("all",  ("mos",),            "no device group 'mos' to drop"),
+    ("core", ("core",),           "both kept and dropped"),
+    ("pair", ("core",),           "drop goes with keep 'all' only"),
+])
+def test_drop_refusals(keep, drop, words):
+    netlist = built(BUILD / "spice" / "ota.spice").read_text()
+    with pytest.raises(MismatchError, match=words):
+        mismatch.limit(netlist, keep, drop)
+
+
+def test_dropped_group_missing_from_the_netlist_refused():
+    with pytest.raises(MismatchError, match="group core: no XMc_n1"):
+        mismatch.limit(SMALL, "all", ("core",))
 
 
 def test_whole_subcircuit_without_kit_devices_refused():
@@ -91,3 +133,12 @@ def test_command_rewrites_in_place_or_not_at_all(tmp_path):
     assert mismatch.main(["--keep", "mos", str(good)]) == 0
     assert switched_off(good.read_text()) == ["XCa", "XRa"]
     assert mismatch.main(["--keep", "mos", str(tmp_path / "absent.spice")]) == 1
+
+
+def test_command_drops_groups(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(built(BUILD / "spice" / "ota.spice").read_text())
+    assert mismatch.main(["--keep", "all", "--drop", "core,master", str(netlist)]) == 0
+    assert not (CORE | MASTER) & kept_devices(netlist.read_text())
+    assert "XMin_p" in kept_devices(netlist.read_text())
+    assert mismatch.main(["--keep", "pair", "--drop", "core", str(netlist)]) == 1

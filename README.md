@@ -49,7 +49,9 @@ layout yet, so `signoff run` judges their rows on these netlists (the
 ROW/schematic items), and `signoff sim signoff/allpass.toml BENCH
 --schematic --corner ss` runs one bench while sizing. `signoff/corners.toml`
 includes that configuration and adds the fs and sf corners for such
-by-hand runs, and CI never runs it. The register bench sweeps tt, ff, ss, fs
+by-hand runs, and CI never runs it; `signoff/rescorners.toml` likewise
+adds the low and high resistor corner at tt, ff and ss for the supply
+table. The register bench sweeps tt, ff, ss, fs
 and sf at -40, 27 and 85 C by itself within the sign-off. It releases pd
 24 times a run, inside each phase with the outside phase complements 1 ns
 late and early, and times the decoded hold, halt and aux as well as q2;
@@ -59,7 +61,9 @@ complement by NS for a by-hand skew sweep. Rows with
 `signoff sim ... --samples N` does the same by hand. For a split Monte
 Carlo, `python -m sercaplayout.mismatch --keep GROUP` rewrites the
 netlists of a study copy of the project so that only one group of
-devices (MOS, capacitors, or a device group of the OTA) draws mismatch,
+devices (MOS, capacitors, or a device group of the OTA, the bias core
+and master mirror among them) draws mismatch, and `--keep all --drop
+GROUP,...` lets every device but those groups draw it,
 and `signoff sim` runs in that copy (doc/ota.rst, section 3.8). doc/ota.rst
 describes the circuit and gives its figures by corner, and
 doc/response.rst gives the section's response, distortion and
