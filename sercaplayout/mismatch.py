@@ -71,8 +71,6 @@ def limit(text, keep, drop=()):
     for name in drop:
         if name not in GROUPS:
             raise MismatchError(f"no device group {name!r} to drop; the groups are {', '.join(GROUPS)}")
-    if keep in drop:
-        raise MismatchError(f"group {keep!r} both kept and dropped")
     if keep != "all" and drop:
         raise MismatchError("drop goes with keep 'all' only")
 

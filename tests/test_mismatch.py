@@ -96,7 +96,7 @@ def test_refusals(text, keep, words):
 @pytest.mark.parametrize("keep, drop, words", [
     ("all",  ("nogroup",),        "no device group 'nogroup' to drop"),
     ("all",  ("mos",),            "no device group 'mos' to drop"),
-    ("core", ("core",),           "both kept and dropped"),
+    ("core", ("core",),           "drop goes with keep 'all' only"),
     ("pair", ("core",),           "drop goes with keep 'all' only"),
 ])
 def test_drop_refusals(keep, drop, words):

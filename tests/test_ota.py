@@ -159,16 +159,10 @@ SKEW_STOP_MISS = pytest.mark.xfail(strict=True, reason="listed miss: with every 
 
 
 @SKEW_STOP_MISS
-def test_register_bench_runs_through_with_complements_4_ns_late(tmp_path):
+def test_register_bench_runs_through_with_complements_4_ns_late(tmp_path, monkeypatch):
     """The register bench's releases with a skew of +4 ns run through at ff and -40 C at a 1 ns step."""
+    monkeypatch.chdir(ROOT)     # the bench's deck and circuit are named from the project's root, as signoff runs it
     releases = register.skewed(4.0)
-    deck = ROOT / register.DECK
-    files = {deck.name: register.deck_text(deck.read_text(), "1n", releases),
-             "header.spice": register.corner_header(review_header(), "ff", -40.0),
-             "cells.spice": built(BUILD / "spice" / "ota.spice").read_text(),
-             "stimulus.spice": register.stimulus_text(releases),
-             "register_dut.inc": (ROOT / register.DUT).read_text()}
-    run_dir = tmp_path / "ff_m40C_1n"
-    spiceout.read_figures(ngspice.execute(deck, run_dir, files, timeout=900), [])
-    results = register.measure_record(run_dir / register.RECORD, len(releases))
+    results = register.run_corner(tmp_path, register.DECK, review_header(),
+                                  built(BUILD / "spice" / "ota.spice").read_text(), "ff", -40.0, "1n", releases)
     assert [result["failed"] for result in results] == [False] * len(releases)
