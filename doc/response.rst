@@ -14,10 +14,17 @@ equation of the architecture plan, section 4.1, finite OTA gain A lowers
 the pole by about 1.06/A and leaves the zero, so the measured k falls
 below 9/14, into the window.
 
+The input must be held, as a preceding switched-capacitor stage or a
+sample-and-hold delivers it. Each sample x[n] settles within phi2 of
+period n and stays constant until phi1 of period n+1 ends, because Cn
+samples it at the end of phi2 and Cm at the end of the next phi1. An
+input that moves during phi1, or a continuous-time input, does not give
+the all-pass response.
+
 This report gives the section's response, distortion and coefficient on
-the schematic at tt, ff and ss. Every figure below was measured on the
-netlist that ``make schematics`` writes, with the kit's devices
-throughout and ideal sources only in the testbench.
+the schematic at tt, ff and ss, at VDD = 1.2 V. Every figure below was
+measured on the netlist that ``make schematics`` writes, with the kit's
+devices throughout and ideal sources only in the testbench.
 
 2. Benches
 ==========
